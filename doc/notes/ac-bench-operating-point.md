@@ -1,0 +1,7 @@
+# Operating point of the AC benches
+
+ota_ac and cmfb_ac hold four OTAs whose capacitive nodes get their DC level from bench-only elements: unity DC feedback through 1e15 H inductors, and a servo source on cmgate that puts the output common mode at VCM.
+
+The first servo was linear with a gain of 1000. Its operating point failed (gmin and source stepping, then "timestep too small") or converged to a solution with cmgate near 600 V, which the off switches of the common-mode reference then carried onto vbn. A gain of 100 converged for one OTA but not for all four together.
+
+The servo is now `vbn + 0.5 tanh(200 (outcm - vcm))`, so it stays within 0.5 V of vbn and keeps a gain of 100 at balance, and each bench sets a `.nodeset` of 1.5 V on the inputs and outputs and 1 V on cmgate. With both, every corner converges. The residual output common-mode error is below 0.1 mV.
