@@ -1,0 +1,40 @@
+CONFIG := signoff/beltim.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+.PHONY: all setup run test sim pytest branch-sign clean
+
+all: test
+
+setup:
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# the 200-clock modulator at one corner
+run: setup
+	signoff sim $(CONFIG) mod_dc --corner $(CORNER) --samples 0
+
+# one bench at one corner while designing: make sim BENCH=ota_ac
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: setup pytest
+	signoff run $(CONFIG)
+
+# the sign and size of every capacitor's charge packet
+branch-sign:
+	@status=0; signoff sim $(CONFIG) branch_sign --corner tt --samples 0 || status=$$?; \
+	grep -h "wrong branch" build/signoff/beltim.sim.branch_sign/spec/branch_sign/tt/post.log || true; \
+	exit $$status
+
+clean:
+	rm -rf build spec

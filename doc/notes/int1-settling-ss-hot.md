@@ -1,0 +1,15 @@
+# First integrator settling at ss_hot
+
+int1_step meets the 80 ns row at tt with 65.4 ns but reads 81.7 ns at ss_hot. Both runs take the phases from clkgen, so the integrating window from the rising edge of p2 to the falling edge of p2e is 89.4 ns.
+
+The linear settling time constant of x1A is 8.2 ns at tt and 9 to 12 ns at ss_hot, which follows the OTA transconductance. At the end of the phase x1A is still about 1 mV short of its final value at ss_hot, so the measured time is set by the OTA and not by the switches.
+
+The width of the switch between the summed top plates and the virtual ground was checked at ss_hot:
+
+| switch (nmos/pmos) | settle_ns at ss_hot |
+|---|---|
+| 2 um / 4 um | 85.5 |
+| 4 um / 8 um | 81.7 |
+| 8 um / 16 um | 89.2 |
+
+The 4 um switch stays. Closing the remaining 2 ns needs more OTA transconductance at ss_hot or a longer integrating window from the clock generator.
