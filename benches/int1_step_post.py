@@ -5,10 +5,14 @@ import numpy as np
 
 from measure import MeasureError, column, crossings, read_table, settle_time
 
+GUARD = 1e-9
+
 
 def integrating_window(time, step_input, phase, early_phase):
-    # the phase 2 that first follows the input step, from its rising edge to the
-    # falling edge of its early phase, where the integrator is cut from its inputs
+    # the phase 2 that first follows the input step, from its rising edge to
+    # 1 ns before the falling edge of its early phase. The opening switch and its
+    # complement, which leads by up to 0.3 ns, kick x1 by about 1 mV before the
+    # 50% point, and that pedestal is charge injection, not settling.
     low, high = step_input.min(), step_input.max()
     if high - low < 0.1:
         raise MeasureError("no input step")
@@ -20,7 +24,7 @@ def integrating_window(time, step_input, phase, early_phase):
     starts = starts[starts > step_at[0]]
     if len(starts) == 0:
         raise MeasureError("no phase 2 after the input step")
-    ends = crossings(time, early_phase, early_phase.max() / 2, rising=False)
+    ends = crossings(time, early_phase, early_phase.max() / 2, rising=False) - GUARD
     ends = ends[ends > starts[0]]
     if len(ends) == 0:
         raise MeasureError("phase 2 after the input step does not end")

@@ -88,4 +88,8 @@ reading of the plan against the specification added L1.
        of kind analog runs ota_ac, cmfb_ac and int1_step on its extracted
        netlist at every corner, and mod_dc with the extracted pair.
      - Not built yet: the layout and its configuration are on the pending
-       list.
+       list. On the schematic at tt, ota_ac with 50 fF added to each folding
+       node (about a fifth of its capacitance, estimated from the margin's
+       shift) moved the worst margin from 84.5 to 83.3 degrees, and 200 fF
+       moved it to 79.9 degrees. These were single runs on a patched copy of
+       the OTA.

@@ -88,3 +88,13 @@ def test_main_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch, content)
     with pytest.raises(SystemExit) as stop:
         int1_step_post.main()
     assert stop.value.code not in (0, None)
+
+
+def test_the_kick_of_the_opening_switch_is_left_out():
+    # a 1 mV pedestal that starts 0.4 ns before the early phase falls through its middle
+    table = synthetic()
+    kick = (table["time"] > 399.1e-9) & (table["time"] < 400e-9)
+    table["v(x1ap)"] = table["v(x1ap)"] - np.where(kick, 0.0011, 0.0) / 2
+    table["v(x1an)"] = table["v(x1an)"] + np.where(kick, 0.0011, 0.0) / 2
+    settle, _ = int1_step_post.settling(table)
+    assert settle == pytest.approx(8e-9 * np.log(1000), rel=0.02)
