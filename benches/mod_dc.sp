@@ -48,12 +48,10 @@ cdb db 0 20f
 + v(xdut.x2ap) v(xdut.x2an) v(xdut.x2bp) v(xdut.x2bn)
 + @n.xdut.xbias.xrefn.nsg13_hv_nmos[ids]
 
-* klu and reltol 1e-3 run the 600 devices about three times faster than
-* sparse with gear at reltol 1e-4, and every figure here is a mean over clocks.
-* rshunt puts 1 Tohm on every node, which leaks about a millionth of a DAC
-* packet from a virtual ground each clock and stops the timestep collapse on
-* vcm seen at the start of a phase
-.option method=gear reltol=1e-3 klu gmin=1e-10
+* klu runs the 600 devices about 30% faster than sparse. Gear at reltol 1e-4
+* is kept because reltol 1e-3 lost the timestep at the start of a phase at
+* every corner but tt.
+.option method=gear reltol=1e-4 klu
 
 .control
 set wr_singlescale

@@ -1,8 +1,8 @@
 # Run time of the 200-clock modulator
 
-The first mod_dc deck ran with the project's global options (Gear, reltol 1e-4, the Sparse solver) and a 0.5 ns print step, which also capped the internal step at 0.5 ns. A 3 us window (ramp and ten clocks) took 240 s on one core, so the whole 41 us run would have taken near an hour. Device evaluation took 78% of the time, at about 3 Newton iterations for each of some 1,300 time points per clock.
+The first mod_dc deck ran with the project's global options (Gear, reltol 1e-4, the Sparse solver) and a 0.5 ns print step, which also capped the internal step at 0.5 ns. It took 58 minutes at tt on one core, with five runs sharing the machine. Device evaluation takes about 78% of the time, at about 3 Newton iterations for each of some 1,300 time points per clock.
 
-Tried on the same 3 us window at tt:
+Tried on the same 3 us window at tt (ramp and ten clocks, one core each, other runs sharing the machine):
 
 | options | print step | time |
 | --- | --- | --- |
@@ -15,4 +15,8 @@ Tried on the same 3 us window at tt:
 | gear, reltol 1e-3, klu | 2 ns | 71 s |
 | trapezoidal, reltol 1e-3, klu | 2 ns | 48 s |
 
-The trapezoidal run stopped at 3.009 us with "timestep too small" on the VCM node, a node with 10 Ohm to its source and little capacitance, so mod_dc uses Gear with KLU at reltol 1e-3 and a 2 ns print step, and writes the raw time points instead of a linearized copy. The circuit is unchanged.
+The trapezoidal run stopped at 3.009 us with "timestep too small" on the VCM node. Gear with KLU at reltol 1e-3 ran the whole 41 us at tt in 18 minutes and gave the same figures as the first run (error 0% FS, 3.02 mW, start-up 0.80 us), but at ss_hot, ss_cold and ff_cold it lost the timestep on the VCM node within a few ns of a phase starting, at 13.0, 3.7 and 4.8 us.
+
+None of these moved that failure past the end of the run, on a window at ff_cold: rshunt = 1e12, gmin = 1e-10 or 1e-11, itl4 = 100, abstol 1e-9 or 1e-14, vntol 1e-4, trtol 3 or 20, the Sparse solver, feeding VCM through 0.01 Ohm instead of 10 Ohm, and a 10 pF bench capacitor on VCM. Each of them only moved the failure, so the trouble is not the impedance of the VCM pin. Reltol 1e-4 and 2e-4 ran through every window, and reltol 1e-4 ran the whole run at ss_hot (58 minutes with ten runs sharing eight cores).
+
+mod_dc therefore keeps Gear at reltol 1e-4 with KLU and a 2 ns print step, and writes the raw time points instead of a linearized copy. Its time-out is 180 minutes. The circuit is unchanged. The run is far over the 8 minutes that the plan budgeted, and the times of the last runs are in the README.
