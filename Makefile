@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all setup run test sim pytest branch-sign clean
+.PHONY: all setup run test sim pytest branch-sign crossed clean
 
 all: test
 
@@ -35,6 +35,15 @@ branch-sign:
 	@status=0; signoff sim $(CONFIG) branch_sign --corner tt --samples 0 || status=$$?; \
 	grep -h "wrong branch" build/signoff/beltim.sim.branch_sign/spec/branch_sign/tt/post.log || true; \
 	exit $$status
+
+# each block's shortest bench at the crossed corners of benches/crossed_corners.toml,
+# outside CI; the target fails when any signoff sim exits non-zero
+CROSSED_BENCHES := ota_ac cmfb_ac comp_decision clk_phases int1_step
+CROSSED_CORNERS := ss_cold_bcs ss_hot_bcs ss_hot_hv ff_hot_lv ff_cold_wcs sf_cold fs_cold sf_hot fs_hot
+crossed:
+	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim benches/crossed_corners.toml $$bench --corner $$corner || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build spec

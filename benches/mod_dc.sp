@@ -48,10 +48,11 @@ cdb db 0 20f
 + v(xdut.x2ap) v(xdut.x2an) v(xdut.x2bp) v(xdut.x2bn)
 + @n.xdut.xbias.xrefn.nsg13_hv_nmos[ids]
 
-* klu runs the 600 devices about 30% faster than sparse. Gear at reltol 1e-4
-* is kept because reltol 1e-3 lost the timestep at the start of a phase at
-* every corner but tt.
-.option method=gear reltol=1e-4 klu
+* klu runs the 600 devices about 30% faster than sparse. Reltol 1e-3 lost
+* the timestep at the start of a phase at every corner but tt. Reltol 2e-4
+* with trtol 20 takes 1.7 times fewer time points than reltol 1e-4 on the
+* first 5 us at ss_cold (doc/notes/mod-dc-run-time.md)
+.option method=gear reltol=2e-4 trtol=20 klu
 
 .control
 set wr_singlescale

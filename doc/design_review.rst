@@ -53,7 +53,9 @@ reading of the plan against the specification added L1.
      - A fixed output load of about 0.5 pF per side and a folding-node pole
        above about 120 MHz.
      - ota_ac and cmfb_ac report the worst of the four configurations at
-       every corner.
+       every corner. The load was built as 0.25 pF per side once the
+       folding-node pole was found near 400 MHz
+       (doc/notes/int1-settling-ss-hot.md).
    * - R5
      - medium
      - Crossing the whole cross branch also crosses the nondelayed DAC. At
