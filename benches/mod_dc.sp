@@ -49,10 +49,12 @@ cdb db 0 20f
 + @n.xdut.xbias.xrefn.nsg13_hv_nmos[ids]
 
 * klu runs the 600 devices about 30% faster than sparse. Reltol 1e-3 lost
-* the timestep at the start of a phase at every corner but tt. Reltol 2e-4
-* with trtol 20 takes 1.7 times fewer time points than reltol 1e-4 on the
-* first 5 us at ss_cold (doc/notes/mod-dc-run-time.md)
-.option method=gear reltol=2e-4 trtol=20 klu
+* the timestep at the start of a phase at every corner but tt, and reltol 2e-4
+* lost it in one mismatch sample during the supply ramp. Newton keeps reltol
+* 1e-4, and trtol 20 lets the step grow where the truncation error allows:
+* 1.4 times faster than trtol 7 on the first 5 us at ss_cold
+* (doc/notes/mod-dc-run-time.md)
+.option method=gear reltol=1e-4 trtol=20 klu
 
 .control
 set wr_singlescale
