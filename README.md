@@ -46,7 +46,38 @@ VCM, the references and the input must not rise ahead of VDDA, because the switc
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no layout is drawn or extracted yet) and was printed by `signoff run signoff/beltim.toml` in one run of `.ci/run` on a clean clone of commit ada1b59, on 2026-12-20, with mod_dc at Gear, reltol 1e-4, trtol 20. The rows of OTA gain, phase margin and first-integrator settling bind on extracted netlists, so on the schematic they are not yet signed off (`signoff/pending`, int1_pair_layout). The behavioural model's rows and the decimator's rows are not built yet and stand on the pending list.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| ota_dc_gain | at least 50 dB | 72.55 | 70.31 | 72.59 | 74.33 |
+| ota_phase_margin, worst of four configurations | at least 55 deg | 82.87 | 84.28 | 83.35 | 81.82 |
+| cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.56 | 88.13 | 87.57 | 87.26 |
+| int1_settling to 0.1% | at most 80 ns | 61.17 | 79.68 | 66.15 | 48.35 |
+| mod_dc_typical | at most 1% FS at tt | 0.0 | | | |
+| mod_dc_corners | at most 2% FS | 0.0 | 0.0 | 0.0 | 0.0 |
+| mod_dc_mismatch, four fixed-seed samples at tt | at most 2% FS | 0.5556, 0.0, 0.0, 0.0 | | | |
+| power, VDDA | at most 5 mW at tt | 3.0189 | (2.7093) | (2.7015) | (3.3478) |
+| startup | at most 3 us | 0.7995 | 0.6995 | 0.5995 | 0.7995 |
+| comparator_decision (stretch, plan budget) | at most 3 ns | 1.081 | 1.672 | 1.091 | 0.7808 |
+| clock_gap (stretch, plan budget) | at least 4 ns | 6.404 | 9.463 | 6.393 | 4.614 |
+| sampling_skew (stretch, plan budget) | at most 0.2 ns | 0.01316 | 0.07366 | 0.004417 | 0.01841 |
+| branch_signs (own row) | 0 wrong | 0 | | | |
+
+Power in brackets is printed by the same runs but judged only at tt, as the specification states it. The mod_dc error is 0.0 where the mean of both streams over clocks 21 to 200 is exactly 0.4 (252 ones of 360 bits); one bit more or less is 0.56% FS. The largest differential states of these runs are 0.94 V (x1) and 0.53 V (x2), in the mismatch samples.
+
+int1_settling at ss_hot meets its row by 0.3 ns only, on the schematic; doc/notes/int1-settling-ss-hot.md has what was tried. The blocks' short benches also ran at nine crossed corners outside CI, all within the same limits (doc/crossed_corners.md).
+
+### Run time of the 200-clock modulator
+
+The plan budgets 8 minutes for one mod_dc run. The runs of the CI run above, eight at once on eight cores, took:
+
+| run | tt | ss_hot | ss_cold | ff_cold | tt samples 1 to 4 |
+| --- | --- | --- | --- | --- | --- |
+| minutes | 75 | 71 | 76 | 80 | 75, 74, 74, 75 |
+| time points | 128,377 | 119,379 | 126,987 | 134,156 | about 128,000 each |
+
+The whole `.ci/run` took 104 minutes, against the 30 that the specification aims at and near the 120 that a CI run may take. Before trtol was raised from 7 to 20, the same eight runs took 99 to 100 minutes each and gave the same error, stream means and start-up at tt, and power within 0.01% (3.0186 mW against 3.0189 mW). doc/notes/mod-dc-run-time.md lists the options tried and why looser tolerances were not kept.
 
 ## Running it
 
@@ -54,9 +85,10 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 
 | command | what it does |
 | --- | --- |
-| `make run` | the 200-clock modulator at typical, printing its figures (about 20 minutes on one core) |
+| `make run` | the 200-clock modulator at typical, printing its figures (over an hour on one core; see the run times above) |
 | `make test` | the pytest cases, then `signoff run signoff/beltim.toml`, which is what CI runs (`.ci/run`) |
 | `make sim BENCH=ota_ac CORNER=ss_hot` | one bench at one corner while designing |
+| `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
 
 `make run` and `make test` install the Python packages they need. Each run leaves its decks, logs and data under `build/signoff/`.
 
