@@ -77,7 +77,7 @@ The plan budgets 8 minutes for one mod_dc run. The runs of the CI run above, eig
 | minutes | 75 | 71 | 76 | 80 | 75, 74, 74, 75 |
 | time points | 128,377 | 119,379 | 126,987 | 134,156 | about 128,000 each |
 
-The whole `.ci/run` took 104 minutes, against the 30 that the specification aims at and near the 120 that a CI run may take. Before trtol was raised from 7 to 20, the same eight runs took 99 to 100 minutes each and gave the same error, stream means and start-up at tt, and power within 0.01% (3.0186 mW against 3.0189 mW). doc/notes/mod-dc-run-time.md lists the options tried and why looser tolerances were not kept.
+The whole `.ci/run` took 104 minutes, against the 30 that the specification aims at and near the 120 that a CI run may take. Before trtol was raised from 7 to 20, the runs at tt, its four samples, ss_cold and ff_cold, seven at once, took 99 to 100 minutes each and gave the same error, stream means and start-up at tt, and power within 0.01% (3.0186 mW against 3.0189 mW). doc/notes/mod-dc-run-time.md lists the options tried and why looser tolerances were not kept.
 
 ## Running it
 
