@@ -24,16 +24,17 @@ reading of the plan against the specification added L1.
      - A resonator (g = 0.003, about 6 fF on Cf1, with its cross copy at k)
        moves the noise-transfer zeros into the band, and k = 15/16. The ideal
        loop then gives 66.5 dB.
-     - The model's k study and the sndr row. Not built yet: both are on the
-       pending list.
+     - The model's k study (doc/k_study.md, ideal SNDR against k) and the
+       sndr row, which is not built yet (pending).
    * - R2
      - high
      - x1 peaks at 1.65 to 1.8 V differential at -6 dBFS, over the 1.2 V row,
        because a shared x1 and DAC capacitor in int2 pins a1 at 0.5.
      - a1 = 0.25 with Cf1 = 2 pF, and int2 has separate x1 and DAC
        capacitors (c = 0.5, b2 = 0.25).
-     - The state_swing row and a model test that bounds both states (not built
-       yet, pending). mod_dc prints the peak states of the transistor run at
+     - A model test that bounds both states on the ideal loop
+       (tests/test_model_loop.py) and the state_swing row, which is not built
+       yet (pending). mod_dc prints the peak states of the transistor run at
        0.4 FS (x1_peak_v, x2_peak_v).
    * - R3
      - high
@@ -43,8 +44,10 @@ reading of the plan against the specification added L1.
      - A 3-sigma OTA offset budget of 4 mV from input devices of about
        100 um2, and k = 15/16.
      - mod_dc_mismatch (four fixed-seed mismatch samples of the whole
-       modulator). The model's offset samples and the state_swing and sndr
-       rows with 3-sigma offsets are not built yet (pending).
+       modulator), and the k study with opposite 3-sigma offsets on both
+       stages (doc/k_study.md). The model's offset samples from the OTA
+       mismatch bench and the state_swing and sndr rows are not built yet
+       (pending).
    * - R4
      - high
      - Phase margin was budgeted in the slowest configuration. The holding
@@ -71,8 +74,9 @@ reading of the plan against the specification added L1.
        takes the next decision and the swapped pairing drops SNDR from 62 to
        38 dB.
      - DA is captured on the falling edge and DB on the rising edge.
-     - mod_dc reads the streams on those edges. The decimator bench case and
-       the model test of a one-event slip are not built yet (pending).
+     - mod_dc reads the streams on those edges, and a model test shows a
+       one-event slip in pairing in SNDR (tests/test_model_loop.py). The
+       decimator bench case is not built yet (pending).
    * - R7
      - medium
      - The 200-clock transistor run was budgeted at 8 minutes, but about 600

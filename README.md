@@ -89,9 +89,10 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 | `make test` | the pytest cases, then `signoff run signoff/beltim.toml`, which is what CI runs (`.ci/run`) |
 | `make sim BENCH=ota_ac CORNER=ss_hot` | one bench at one corner while designing |
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
+| `python3 -m model.k_study > doc/k_study.md` | the behavioural model's k study (about 2 minutes on one core), which writes `doc/k_study.md` |
 
 `make run` and `make test` install the Python packages they need. Each run leaves its decks, logs and data under `build/signoff/`.
 
 ## Status
 
-Built: every analog block as transistors, the whole modulator, and the benches for every transistor row. Not built yet: the behavioural model, the sinc3 decimator, the drawn int1_pair with its extraction, the datasheet and three of the planted faults. `signoff/pending` lists each of them and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+Built: every analog block as transistors, the whole modulator, and the benches for every transistor row. The behavioural model (`model/`) has its ideal event equations with capacitor ratios, path mismatch and OTA offsets, its tone analysis and the k study. Not built yet: the model's finite gain, settling and kT/C noise and its command bench, the sinc3 decimator, the drawn int1_pair with its extraction, the datasheet and three of the planted faults. `signoff/pending` lists each of them and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
