@@ -1,34 +1,48 @@
 CONFIG := signoff/beltim.toml
+CONFIGS := signoff/ota.toml signoff/beltim.toml
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUTS := build/layout/ota.gds
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all setup run test sim pytest branch-sign crossed clean
+.PHONY: all setup layout plots run test sim pytest branch-sign crossed clean
 
 all: test
 
 setup:
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# drawn cells, each from its own script
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py
+	$(KLAYOUT) -r $<
+
+# committed pictures of the drawn cells
+plots: $(LAYOUTS)
+	$(KLAYOUT) -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r layout/render.py
 
 # the 200-clock modulator at one corner
 run: setup
 	signoff sim $(CONFIG) mod_dc --corner $(CORNER) --samples 0
 
 # one bench at one corner while designing: make sim BENCH=ota_ac
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: setup pytest
-	signoff run $(CONFIG)
+# every configuration runs, and the target fails when any of them fails
+test: setup layout pytest
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the sign and size of every capacitor's charge packet
 branch-sign:

@@ -70,15 +70,4 @@ xintsp2 vbn ph2b refsensep vdda sg13_hv_pmos w=1.2u l=0.4u
 xintsn1 vbn ph2 refsensen vssa sg13_hv_nmos w=0.6u l=0.45u
 xintsn2 vbn ph2b refsensen vdda sg13_hv_pmos w=1.2u l=0.4u
 
-* wire estimates
-xwtail tail vssa cparasitic c=2f
-xwfoldp foldp vssa cparasitic c=2f
-xwfoldn foldn vssa cparasitic c=2f
-xwsinkp sinkp vssa cparasitic c=2f
-xwsinkn sinkn vssa cparasitic c=2f
-xwrefoutp refoutp vssa cparasitic c=2f
-xwrefoutn refoutn vssa cparasitic c=2f
-xwrefsensep refsensep vssa cparasitic c=2f
-xwrefsensen refsensen vssa cparasitic c=2f
-
 .ends ota
