@@ -3,7 +3,7 @@ CONFIGS := signoff/ota.toml signoff/beltim.toml
 CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUTS := build/layout/ota.gds
+LAYOUTS := build/layout/ota.gds build/layout/int1_pair.gds
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
@@ -22,8 +22,10 @@ setup:
 # drawn cells, each from its own script
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT) -r $<
+
+build/layout/int1_pair.gds: build/layout/ota.gds
 
 # committed pictures of the drawn cells
 plots: $(LAYOUTS)

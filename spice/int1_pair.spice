@@ -4,9 +4,9 @@
 * holds in ps, integrates in pi
 xota vgn vgp outp outn cmfb cmfb vcm vbn vbnc vbpc vbp ps psb pi pib vdda vssa ota
 
-* 2 pF integrating capacitors, 36.5 um square with the fringe
-xcfp vgp outp cap_cmim w=36.462u l=36.462u
-xcfn vgn outn cap_cmim w=36.462u l=36.462u
+* 2 pF integrating capacitors, 36.5 um square with the fringe, on the 5 nm grid
+xcfp vgp outp cap_cmim w=36.46u l=36.46u
+xcfn vgn outn cap_cmim w=36.46u l=36.46u
 
 * top plates of every input capacitor, reset while holding, summed while integrating
 * 4 um into the virtual ground: 0.8 kohm against 1.45 pF adds 1.2 ns to an 8 ns settling time constant
@@ -17,38 +17,38 @@ xsresetn topn vcm pse pseb vdda vssa tgate wn=2u wp=4u
 xssumn topn vgn pie pieb vdda vssa tgate wn=4u wp=8u
 
 * own input and own dac, 16 units of 31.25 fF
-xcsp1 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp2 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp3 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp4 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp5 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp6 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp7 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp8 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp9 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp10 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp11 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp12 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp13 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp14 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp15 topp samplep cap_cmim w=4.511u l=4.511u
-xcsp16 topp samplep cap_cmim w=4.511u l=4.511u
-xcsn1 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn2 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn3 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn4 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn5 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn6 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn7 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn8 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn9 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn10 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn11 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn12 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn13 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn14 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn15 topn samplen cap_cmim w=4.511u l=4.511u
-xcsn16 topn samplen cap_cmim w=4.511u l=4.511u
+xcsp1 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp2 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp3 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp4 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp5 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp6 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp7 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp8 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp9 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp10 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp11 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp12 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp13 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp14 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp15 topp samplep cap_cmim w=4.51u l=4.51u
+xcsp16 topp samplep cap_cmim w=4.51u l=4.51u
+xcsn1 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn2 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn3 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn4 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn5 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn6 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn7 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn8 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn9 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn10 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn11 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn12 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn13 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn14 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn15 topn samplen cap_cmim w=4.51u l=4.51u
+xcsn16 topn samplen cap_cmim w=4.51u l=4.51u
 
 * 2 um input and reference switches: with the 1 kohm source and the reset switch the input plate
 * tracks with 2 ns, and a reference with 1.2 ns, both far inside 95 ns
@@ -58,89 +58,89 @@ xsrefpp samplep vrefp selp selpb vdda vssa tgate wn=2u wp=4u
 xsrefnp samplep vrefn seln selnb vdda vssa tgate wn=2u wp=4u
 xsrefnn samplen vrefn selp selpb vdda vssa tgate wn=2u wp=4u
 xsrefpn samplen vrefp seln selnb vdda vssa tgate wn=2u wp=4u
-xdac pi d db selp selpb seln selnb vdda vssa dacsel
+xdac pi d db selp selpb seln selnb stackp stackn vdda vssa dacsel
 
 * cross input, 15 units, crossed
-xcip1 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip2 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip3 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip4 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip5 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip6 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip7 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip8 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip9 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip10 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip11 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip12 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip13 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip14 topp crossinp cap_cmim w=4.511u l=4.511u
-xcip15 topp crossinp cap_cmim w=4.511u l=4.511u
-xcin1 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin2 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin3 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin4 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin5 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin6 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin7 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin8 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin9 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin10 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin11 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin12 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin13 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin14 topn crossinn cap_cmim w=4.511u l=4.511u
-xcin15 topn crossinn cap_cmim w=4.511u l=4.511u
+xcip1 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip2 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip3 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip4 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip5 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip6 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip7 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip8 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip9 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip10 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip11 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip12 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip13 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip14 topp crossinp cap_cmim w=4.51u l=4.51u
+xcip15 topp crossinp cap_cmim w=4.51u l=4.51u
+xcin1 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin2 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin3 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin4 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin5 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin6 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin7 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin8 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin9 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin10 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin11 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin12 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin13 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin14 topn crossinn cap_cmim w=4.51u l=4.51u
+xcin15 topn crossinn cap_cmim w=4.51u l=4.51u
 xscip crossinp inn pi pib vdda vssa tgate wn=2u wp=4u
 xscin crossinn inp pi pib vdda vssa tgate wn=2u wp=4u
 xscresetp crossinp vcm ps psb vdda vssa tgate wn=2u wp=4u
 xscresetn crossinn vcm ps psb vdda vssa tgate wn=2u wp=4u
 
 * cross dac, 15 units, straight, with the reference selection of the own dac
-xcdp1 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp2 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp3 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp4 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp5 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp6 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp7 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp8 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp9 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp10 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp11 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp12 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp13 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp14 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdp15 topp crossdacp cap_cmim w=4.511u l=4.511u
-xcdn1 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn2 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn3 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn4 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn5 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn6 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn7 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn8 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn9 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn10 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn11 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn12 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn13 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn14 topn crossdacn cap_cmim w=4.511u l=4.511u
-xcdn15 topn crossdacn cap_cmim w=4.511u l=4.511u
+xcdp1 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp2 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp3 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp4 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp5 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp6 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp7 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp8 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp9 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp10 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp11 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp12 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp13 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp14 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdp15 topp crossdacp cap_cmim w=4.51u l=4.51u
+xcdn1 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn2 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn3 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn4 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn5 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn6 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn7 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn8 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn9 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn10 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn11 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn12 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn13 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn14 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdn15 topn crossdacn cap_cmim w=4.51u l=4.51u
 xsdresetp crossdacp vcm ps psb vdda vssa tgate wn=2u wp=4u
 xsdresetn crossdacn vcm ps psb vdda vssa tgate wn=2u wp=4u
 xsdrefpp crossdacp vrefp crossselp crossselpb vdda vssa tgate wn=2u wp=4u
 xsdrefnp crossdacp vrefn crossseln crossselnb vdda vssa tgate wn=2u wp=4u
 xsdrefnn crossdacn vrefn crossselp crossselpb vdda vssa tgate wn=2u wp=4u
 xsdrefpn crossdacn vrefp crossseln crossselnb vdda vssa tgate wn=2u wp=4u
-xcrossdac pi dx dxb crossselp crossselpb crossseln crossselnb vdda vssa dacsel
+xcrossdac pi dx dxb crossselp crossselpb crossseln crossselnb crossstackp crossstackn vdda vssa dacsel
 
 * resonator, own copy crossed and cross copy straight
 * 6.0 fF and 5.6 fF are g and k g of Cf1, above the 1.14 um minimum mim width
-xcrp topp resonatorp cap_cmim w=1.947u l=1.947u
-xcrn topn resonatorn cap_cmim w=1.947u l=1.947u
-xcrxp topp crossresonatorp cap_cmim w=1.884u l=1.884u
-xcrxn topn crossresonatorn cap_cmim w=1.884u l=1.884u
+xcrp topp resonatorp cap_cmim w=1.945u l=1.945u
+xcrn topn resonatorn cap_cmim w=1.945u l=1.945u
+xcrxp topp crossresonatorp cap_cmim w=1.885u l=1.885u
+xcrxn topn crossresonatorn cap_cmim w=1.885u l=1.885u
 
 * 0.5 um switches: a few fF settle in picoseconds
 xsrp resonatorp x2n ps psb vdda vssa tgate wn=0.5u wp=1u
@@ -151,31 +151,6 @@ xsrxp crossresonatorp x2xp pi pib vdda vssa tgate wn=0.5u wp=1u
 xsrxn crossresonatorn x2xn pi pib vdda vssa tgate wn=0.5u wp=1u
 xsrxresetp crossresonatorp vcm ps psb vdda vssa tgate wn=0.5u wp=1u
 xsrxresetn crossresonatorn vcm ps psb vdda vssa tgate wn=0.5u wp=1u
-
-* wire load
-xwvgp vgp vssa cparasitic c=2f
-xwvgn vgn vssa cparasitic c=2f
-xwtopp topp vssa cparasitic c=2f
-xwtopn topn vssa cparasitic c=2f
-xwsamplep samplep vssa cparasitic c=2f
-xwsamplen samplen vssa cparasitic c=2f
-xwcrossinp crossinp vssa cparasitic c=2f
-xwcrossinn crossinn vssa cparasitic c=2f
-xwcrossdacp crossdacp vssa cparasitic c=2f
-xwcrossdacn crossdacn vssa cparasitic c=2f
-xwresonatorp resonatorp vssa cparasitic c=2f
-xwresonatorn resonatorn vssa cparasitic c=2f
-xwcrossresonatorp crossresonatorp vssa cparasitic c=2f
-xwcrossresonatorn crossresonatorn vssa cparasitic c=2f
-xwcmfb cmfb vssa cparasitic c=2f
-xwselp selp vssa cparasitic c=2f
-xwselpb selpb vssa cparasitic c=2f
-xwseln seln vssa cparasitic c=2f
-xwselnb selnb vssa cparasitic c=2f
-xwcrossselp crossselp vssa cparasitic c=2f
-xwcrossselpb crossselpb vssa cparasitic c=2f
-xwcrossseln crossseln vssa cparasitic c=2f
-xwcrossselnb crossselnb vssa cparasitic c=2f
 
 .ends int1_path
 
