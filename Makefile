@@ -29,7 +29,9 @@ build/layout/int1_pair.gds: build/layout/ota.gds
 
 # committed pictures of the drawn cells
 plots: $(LAYOUTS)
-	$(KLAYOUT) -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r layout/render.py
+	for cell in ota int1_pair; do \
+	  $(KLAYOUT) -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/render.py || exit 1; \
+	done
 
 # the 200-clock modulator at one corner
 run: setup
