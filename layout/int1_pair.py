@@ -5,12 +5,15 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import RISER_PITCH, TRACK_PITCH, Drawing  # noqa: E402
+from draw import RISER_PITCH, Drawing  # noqa: E402
 
 # first-stage capacitor array: units of cap_cmim, a row a top plate
 UNIT = 4.51
 PITCH = 6.2
 FEEDBACK = 36.46
+
+# channel tracks twice the minimum pitch apart, to halve the coupling between long neighbours
+TRACK_PITCH = 0.99
 RESONATOR = 1.945
 CROSS_RESONATOR = 1.885
 
