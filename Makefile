@@ -4,6 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUTS := build/layout/ota.gds build/layout/int1_pair.gds
+LVS_NETLISTS := build/lvs/ota.spice build/lvs/int1_pair.spice build/lvs/dacsel.spice
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
@@ -19,8 +20,13 @@ setup:
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# drawn cells, each from its own script
-layout: $(LAYOUTS)
+# drawn cells, each from its own script, and the schematics that LVS compares them with,
+# which are the simulated ones without their wire estimates
+layout: $(LAYOUTS) $(LVS_NETLISTS)
+
+build/lvs/%.spice: spice/%.spice
+	@mkdir -p build/lvs
+	grep -v cparasitic $< > $@
 
 build/layout/%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT) -r $<

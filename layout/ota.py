@@ -17,10 +17,10 @@ ROWS = {
     ],
     "pair": [
         ("ncasp", "n", 12, 0.5, 2, "outp", "vbnc", "sinkp"),
-        ("inp1", "n", 28, 1.8, 4, "foldn", "inp", "tail"),
-        ("inn1", "n", 28, 1.8, 4, "foldp", "inn", "tail"),
-        ("inn2", "n", 28, 1.8, 4, "foldp", "inn", "tail"),
-        ("inp2", "n", 28, 1.8, 4, "foldn", "inp", "tail"),
+        ("inp1", "n", 50, 1, 5, "foldn", "inp", "tail"),
+        ("inn1", "n", 50, 1, 5, "foldp", "inn", "tail"),
+        ("inn2", "n", 50, 1, 5, "foldp", "inn", "tail"),
+        ("inp2", "n", 50, 1, 5, "foldn", "inp", "tail"),
         ("ncasn", "n", 12, 0.5, 2, "outn", "vbnc", "sinkn"),
         ("holdop1", "n", 0.6, 0.45, 1, "outp", "ph1", "refoutp"),
         ("holdon1", "n", 0.6, 0.45, 1, "outn", "ph1", "refoutn"),
@@ -67,16 +67,17 @@ PORTS = ["inp", "inn", "outp", "outn", "cmsense", "cmgate", "vcm", "vbn", "vbnc"
 drawing = Drawing("ota")
 terminals = drawing.terminals
 
-# rows, bottom to top
+# rows, bottom to top, each as tall as its widest finger
+height = {name: max(w / fingers for _, _, w, _, fingers, *nets in devices) for name, devices in ROWS.items()}
 y_tail = 0.0
-y_pair = 8.5
+y_pair = y_tail + height["tail"] + 3.5
 width_tail = drawing.row(ROWS["tail"], 0.0, y_tail)
 width_pair = drawing.row(ROWS["pair"], 0.0, y_pair)
-channel = y_pair + 7.0 + 1.6
+channel = y_pair + height["pair"] + 1.6
 tracks = {net: channel + 0.6 + i * TRACK_PITCH for i, net in enumerate(TRACKS)}
 y_pmos = tracks[TRACKS[-1]] + 2.2
 width_pmos = drawing.row(ROWS["pmos"], 0.0, y_pmos)
-y_caps = y_pmos + 9.0 + 3.2 + 3.6
+y_caps = y_pmos + height["pmos"] + 3.2 + 3.6
 
 
 x = 3.5
@@ -84,12 +85,12 @@ for name, side, top_net, bottom_net in CAPS:
     x = drawing.capacitor(side, top_net, bottom_net, x, y_caps) + 3.0
 
 # one thick-oxide region over each row, one well over the pmos row and its ties
-drawing.box(drawing.thick_oxide, -0.8, y_pmos - 0.8, width_pmos + 0.8, y_pmos + 9.0 + 1.2)
-drawing.box(drawing.thick_oxide, -0.5, y_tail - 0.5, width_tail + 0.5, y_tail + 5.0 + 1.0)
-drawing.box(drawing.thick_oxide, -0.5, y_pair - 0.5, width_pair + 0.5, y_pair + 7.0 + 1.0)
-drawing.ties("ptap1", 0.0, width_tail, y_tail + 5.0 + 1.4, "vssa")
-right = drawing.ties("ntap1", 0.0, width_pmos, y_pmos + 9.0 + 1.7, "vdda")
-drawing.box(drawing.nwell, -1.0, y_pmos - 1.0, max(width_pmos, right) + 1.0, y_pmos + 9.0 + 3.2)
+drawing.box(drawing.thick_oxide, -0.8, y_pmos - 0.8, width_pmos + 0.8, y_pmos + height["pmos"] + 1.2)
+drawing.box(drawing.thick_oxide, -0.5, y_tail - 0.5, width_tail + 0.5, y_tail + height["tail"] + 1.0)
+drawing.box(drawing.thick_oxide, -0.5, y_pair - 0.5, width_pair + 0.5, y_pair + height["pair"] + 1.0)
+drawing.ties("ptap1", 0.0, width_tail, y_tail + height["tail"] + 1.4, "vssa")
+right = drawing.ties("ntap1", 0.0, width_pmos, y_pmos + height["pmos"] + 1.7, "vdda")
+drawing.box(drawing.nwell, -1.0, y_pmos - 1.0, max(width_pmos, right) + 1.0, y_pmos + height["pmos"] + 3.2)
 
 drawing.route(tracks, PORTS, -2.0)
 os.makedirs("build/layout", exist_ok=True)

@@ -1,7 +1,4 @@
-.subckt dacsel ph d db selp selpb seln selnb stackp stackn vdda vssa
-
-* the stack nodes are pins so that a schematic parent carries their wire estimates
-* and a drawn one carries none
+.subckt dacsel ph d db selp selpb seln selnb vdda vssa
 
 * 1 um gates: each output drives two switches, about 25 fF, in well under 1 ns
 * ph sits next to the output because it arrives after the decision
@@ -18,5 +15,9 @@ xnn1 selnb ph stackn vssa sg13_hv_nmos w=1u l=0.45u
 xnn2 stackn db vssa vssa sg13_hv_nmos w=1u l=0.45u
 xpn3 seln selnb vdda vdda sg13_hv_pmos w=2u l=0.4u
 xnn3 seln selnb vssa vssa sg13_hv_nmos w=1u l=0.45u
+
+* wire load
+xwstackp stackp vssa cparasitic c=2f
+xwstackn stackn vssa cparasitic c=2f
 
 .ends dacsel

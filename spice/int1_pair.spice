@@ -58,7 +58,7 @@ xsrefpp samplep vrefp selp selpb vdda vssa tgate wn=2u wp=4u
 xsrefnp samplep vrefn seln selnb vdda vssa tgate wn=2u wp=4u
 xsrefnn samplen vrefn selp selpb vdda vssa tgate wn=2u wp=4u
 xsrefpn samplen vrefp seln selnb vdda vssa tgate wn=2u wp=4u
-xdac pi d db selp selpb seln selnb stackp stackn vdda vssa dacsel
+xdac pi d db selp selpb seln selnb vdda vssa dacsel
 
 * cross input, 15 units, crossed
 xcip1 topp crossinp cap_cmim w=4.51u l=4.51u
@@ -133,7 +133,7 @@ xsdrefpp crossdacp vrefp crossselp crossselpb vdda vssa tgate wn=2u wp=4u
 xsdrefnp crossdacp vrefn crossseln crossselnb vdda vssa tgate wn=2u wp=4u
 xsdrefnn crossdacn vrefn crossselp crossselpb vdda vssa tgate wn=2u wp=4u
 xsdrefpn crossdacn vrefp crossseln crossselnb vdda vssa tgate wn=2u wp=4u
-xcrossdac pi dx dxb crossselp crossselpb crossseln crossselnb crossstackp crossstackn vdda vssa dacsel
+xcrossdac pi dx dxb crossselp crossselpb crossseln crossselnb vdda vssa dacsel
 
 * resonator, own copy crossed and cross copy straight
 * 6.0 fF and 5.6 fF are g and k g of Cf1, above the 1.14 um minimum mim width
@@ -151,6 +151,31 @@ xsrxp crossresonatorp x2xp pi pib vdda vssa tgate wn=0.5u wp=1u
 xsrxn crossresonatorn x2xn pi pib vdda vssa tgate wn=0.5u wp=1u
 xsrxresetp crossresonatorp vcm ps psb vdda vssa tgate wn=0.5u wp=1u
 xsrxresetn crossresonatorn vcm ps psb vdda vssa tgate wn=0.5u wp=1u
+
+* wire load
+xwvgp vgp vssa cparasitic c=2f
+xwvgn vgn vssa cparasitic c=2f
+xwtopp topp vssa cparasitic c=2f
+xwtopn topn vssa cparasitic c=2f
+xwsamplep samplep vssa cparasitic c=2f
+xwsamplen samplen vssa cparasitic c=2f
+xwcrossinp crossinp vssa cparasitic c=2f
+xwcrossinn crossinn vssa cparasitic c=2f
+xwcrossdacp crossdacp vssa cparasitic c=2f
+xwcrossdacn crossdacn vssa cparasitic c=2f
+xwresonatorp resonatorp vssa cparasitic c=2f
+xwresonatorn resonatorn vssa cparasitic c=2f
+xwcrossresonatorp crossresonatorp vssa cparasitic c=2f
+xwcrossresonatorn crossresonatorn vssa cparasitic c=2f
+xwcmfb cmfb vssa cparasitic c=2f
+xwselp selp vssa cparasitic c=2f
+xwselpb selpb vssa cparasitic c=2f
+xwseln seln vssa cparasitic c=2f
+xwselnb selnb vssa cparasitic c=2f
+xwcrossselp crossselp vssa cparasitic c=2f
+xwcrossselpb crossselpb vssa cparasitic c=2f
+xwcrossseln crossseln vssa cparasitic c=2f
+xwcrossselnb crossselnb vssa cparasitic c=2f
 
 .ends int1_path
 

@@ -33,7 +33,7 @@ xsdrefpp dacp vrefp selp selpb vdda vssa tgate wn=2u wp=4u
 xsdrefnp dacp vrefn seln selnb vdda vssa tgate wn=2u wp=4u
 xsdrefnn dacn vrefn selp selpb vdda vssa tgate wn=2u wp=4u
 xsdrefpn dacn vrefp seln selnb vdda vssa tgate wn=2u wp=4u
-xdac pi d db selp selpb seln selnb stackp stackn vdda vssa dacsel
+xdac pi d db selp selpb seln selnb vdda vssa dacsel
 
 * cross x1, 0.234 pF crossed
 xcxxp topp crossp cap_cmim w=12.447u l=12.447u
@@ -52,7 +52,7 @@ xsdxrefpp crossdacp vrefp crossselp crossselpb vdda vssa tgate wn=2u wp=4u
 xsdxrefnp crossdacp vrefn crossseln crossselnb vdda vssa tgate wn=2u wp=4u
 xsdxrefnn crossdacn vrefn crossselp crossselpb vdda vssa tgate wn=2u wp=4u
 xsdxrefpn crossdacn vrefp crossseln crossselnb vdda vssa tgate wn=2u wp=4u
-xcrossdac pi dx dxb crossselp crossselpb crossseln crossselnb crossstackp crossstackn vdda vssa dacsel
+xcrossdac pi dx dxb crossselp crossselpb crossseln crossselnb vdda vssa dacsel
 
 * wire load
 xwvgp vgp vssa cparasitic c=2f
@@ -76,9 +76,5 @@ xwcrossselp crossselp vssa cparasitic c=2f
 xwcrossselpb crossselpb vssa cparasitic c=2f
 xwcrossseln crossseln vssa cparasitic c=2f
 xwcrossselnb crossselnb vssa cparasitic c=2f
-xwstackp stackp vssa cparasitic c=2f
-xwstackn stackn vssa cparasitic c=2f
-xwcrossstackp crossstackp vssa cparasitic c=2f
-xwcrossstackn crossstackn vssa cparasitic c=2f
 
 .ends int2

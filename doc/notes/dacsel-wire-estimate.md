@@ -1,5 +1,5 @@
-# Wire estimates of the reference selection
+# Wire estimates in the drawn cells' schematics
 
-LVS of the drawn int1_pair refused its schematic because spice/dacsel.spice carried its own wire estimates (cparasitic on the two stack nodes), which are ideal elements that no layout can match. The same cell stays schematic inside int2, where the estimates are wanted.
+LVS of the drawn int1_pair refused its schematic, because spice/dacsel.spice and spice/int1_pair.spice carry wire estimates (cparasitic), which are ideal elements that no layout can match. The same cells are still simulated as schematics wherever a configuration does not name their layout, and there the estimates are wanted.
 
-The stack nodes are now pins of dacsel. int2, which is simulated as a schematic, puts the 2 fF estimates on them, and int1_path, which is drawn, leaves them bare. The first-stage OTA and int1_pair lost their own wire estimates in the same way, since both are simulated from their extracted layouts.
+The schematics in spice/ keep their estimates. make writes a copy of each drawn cell's schematic, and of the selection gates it places, without the cparasitic lines into build/lvs/, and signoff/ota.toml and signoff/int1_pair.toml compare the layouts with those copies. The copies are build products and are not committed.
