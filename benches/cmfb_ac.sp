@@ -1,4 +1,5 @@
 cmfb_ac common-mode loop gain of the ota in its four integrator configurations
+.include ../spice/tgate.spice
 .include ../spice/ota.spice
 .include ../spice/bias.spice
 .include ../spice/comparator.spice
@@ -33,8 +34,10 @@ vclk clk 0 0
 * for double injection, with the differential loop closed. The 1e15 H inductors
 * and the servo sources are bench-only. They give the capacitive nodes their dc
 * operating point (unity dc feedback, cmgate where the switched-capacitor steady
-* state puts the outputs at vcm) and are open above 10 Hz. Switch resistance is
-* left out of the networks.
+* state puts the outputs at vcm) and are open above 10 Hz. Every switch of the
+* networks is the integrators' own transmission gate, held on with its gates at the
+* rails. Input plates return to vcm, which stands for the references and the other
+* stages' outputs, and the cross input does so through the 1 kohm source as well.
 
 * 1: int1 integrating
 vinj1 g1 s1 dc 0 ac 0
@@ -42,16 +45,31 @@ iinj1 0 s1 dc 0 ac 0
 xota1 i1p i1n o1p o1n s1 g1 vcm vbn vbnc vbpc vbp intph1 intph1b intph2 intph2b vdda 0 ota
 xcf1p o1n i1p cap_cmim w=36.45u l=36.45u
 xcf1n o1p i1n cap_cmim w=36.45u l=36.45u
-xcin1p i1p vcm cap_cmim w=18.2u l=18.2u
-xcin1n i1n vcm cap_cmim w=18.2u l=18.2u
-xcinx1p i1p vcm cap_cmim w=17.63u l=17.63u
-xcinx1n i1n vcm cap_cmim w=17.63u l=17.63u
-xcdacx1p i1p vcm cap_cmim w=17.63u l=17.63u
-xcdacx1n i1n vcm cap_cmim w=17.63u l=17.63u
-xcres1p i1p vcm cap_cmim w=1.95u l=1.95u
-xcres1n i1n vcm cap_cmim w=1.95u l=1.95u
-xcresx1p i1p vcm cap_cmim w=1.95u l=1.95u
-xcresx1n i1n vcm cap_cmim w=1.95u l=1.95u
+* switched input network
+xssum1p i1p top1p vdda 0 vdda 0 tgate wn=4u wp=8u
+xcin1p top1p sample1p cap_cmim w=18.2u l=18.2u
+xsref1p sample1p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcinx1p top1p crossin1p cap_cmim w=17.63u l=17.63u
+xscrossin1p crossin1p in1p vdda 0 vdda 0 tgate wn=2u wp=4u
+rin1p in1p vcm 1k
+xcdacx1p top1p crossdac1p cap_cmim w=17.63u l=17.63u
+xscrossdac1p crossdac1p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcres1p top1p res1p cap_cmim w=1.95u l=1.95u
+xsres1p res1p vcm vdda 0 vdda 0 tgate wn=0.5u wp=1u
+xcresx1p top1p resx1p cap_cmim w=1.95u l=1.95u
+xsresx1p resx1p vcm vdda 0 vdda 0 tgate wn=0.5u wp=1u
+xssum1n i1n top1n vdda 0 vdda 0 tgate wn=4u wp=8u
+xcin1n top1n sample1n cap_cmim w=18.2u l=18.2u
+xsref1n sample1n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcinx1n top1n crossin1n cap_cmim w=17.63u l=17.63u
+xscrossin1n crossin1n in1n vdda 0 vdda 0 tgate wn=2u wp=4u
+rin1n in1n vcm 1k
+xcdacx1n top1n crossdac1n cap_cmim w=17.63u l=17.63u
+xscrossdac1n crossdac1n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcres1n top1n res1n cap_cmim w=1.95u l=1.95u
+xsres1n res1n vcm vdda 0 vdda 0 tgate wn=0.5u wp=1u
+xcresx1n top1n resx1n cap_cmim w=1.95u l=1.95u
+xsresx1n resx1n vcm vdda 0 vdda 0 tgate wn=0.5u wp=1u
 xwi1p i1p 0 cparasitic c=10f
 xwi1n i1n 0 cparasitic c=10f
 xwo1p o1p 0 cparasitic c=10f
@@ -67,10 +85,19 @@ iinj2 0 s2 dc 0 ac 0
 xota2 i2p i2n o2p o2n s2 g2 vcm vbn vbnc vbpc vbp holdph1 holdph1b holdph2 holdph2b vdda 0 ota
 xcf2p o2n i2p cap_cmim w=36.45u l=36.45u
 xcf2n o2p i2n cap_cmim w=36.45u l=36.45u
-xcx1own2p o2p vcm cap_cmim w=12.85u l=12.85u
-xcx1own2n o2n vcm cap_cmim w=12.85u l=12.85u
-xcx1cross2p o2p vcm cap_cmim w=12.44u l=12.44u
-xcx1cross2n o2n vcm cap_cmim w=12.44u l=12.44u
+* switched load
+xsx1own2p o2p own2p vdda 0 vdda 0 tgate wn=2u wp=4u
+xcx1own2p topown2p own2p cap_cmim w=12.85u l=12.85u
+xsresetown2p topown2p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xsx1cross2p o2p cross2p vdda 0 vdda 0 tgate wn=2u wp=4u
+xcx1cross2p topcross2p cross2p cap_cmim w=12.44u l=12.44u
+xssumcross2p topcross2p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xsx1own2n o2n own2n vdda 0 vdda 0 tgate wn=2u wp=4u
+xcx1own2n topown2n own2n cap_cmim w=12.85u l=12.85u
+xsresetown2n topown2n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xsx1cross2n o2n cross2n vdda 0 vdda 0 tgate wn=2u wp=4u
+xcx1cross2n topcross2n cross2n cap_cmim w=12.44u l=12.44u
+xssumcross2n topcross2n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
 xwi2p i2p 0 cparasitic c=10f
 xwi2n i2n 0 cparasitic c=10f
 xwo2p o2p 0 cparasitic c=10f
@@ -86,14 +113,25 @@ iinj3 0 s3 dc 0 ac 0
 xota3 i3p i3n o3p o3n s3 g3 vcm vbn vbnc vbpc vbp intph1 intph1b intph2 intph2b vdda 0 ota
 xcf3p o3n i3p cap_cmim w=18.2u l=18.2u
 xcf3n o3p i3n cap_cmim w=18.2u l=18.2u
-xcx1own3p i3p vcm cap_cmim w=12.85u l=12.85u
-xcx1own3n i3n vcm cap_cmim w=12.85u l=12.85u
-xcdac3p i3p vcm cap_cmim w=9.07u l=9.07u
-xcdac3n i3n vcm cap_cmim w=9.07u l=9.07u
-xcx1cross3p i3p vcm cap_cmim w=12.44u l=12.44u
-xcx1cross3n i3n vcm cap_cmim w=12.44u l=12.44u
-xcdacx3p i3p vcm cap_cmim w=8.78u l=8.78u
-xcdacx3n i3n vcm cap_cmim w=8.78u l=8.78u
+* switched input network
+xssum3p i3p top3p vdda 0 vdda 0 tgate wn=2u wp=4u
+xcx1own3p top3p own3p cap_cmim w=12.85u l=12.85u
+xsresetown3p own3p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcdac3p top3p dac3p cap_cmim w=9.07u l=9.07u
+xsdac3p dac3p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcx1cross3p top3p cross3p cap_cmim w=12.44u l=12.44u
+xsx1cross3p cross3p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcdacx3p top3p dacx3p cap_cmim w=8.78u l=8.78u
+xsdacx3p dacx3p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xssum3n i3n top3n vdda 0 vdda 0 tgate wn=2u wp=4u
+xcx1own3n top3n own3n cap_cmim w=12.85u l=12.85u
+xsresetown3n own3n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcdac3n top3n dac3n cap_cmim w=9.07u l=9.07u
+xsdac3n dac3n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcx1cross3n top3n cross3n cap_cmim w=12.44u l=12.44u
+xsx1cross3n cross3n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcdacx3n top3n dacx3n cap_cmim w=8.78u l=8.78u
+xsdacx3n dacx3n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
 xcomp3 o3p o3n clk q3 qb3 vdda 0 comparator
 xwi3p i3p 0 cparasitic c=10f
 xwi3n i3n 0 cparasitic c=10f
@@ -111,10 +149,19 @@ xota4 i4p i4n o4p o4n s4 g4 vcm vbn vbnc vbpc vbp holdph1 holdph1b holdph2 holdp
 xcf4p o4n i4p cap_cmim w=18.2u l=18.2u
 xcf4n o4p i4n cap_cmim w=18.2u l=18.2u
 xcomp4 o4p o4n clk q4 qb4 vdda 0 comparator
-xcres4p o4p vcm cap_cmim w=1.95u l=1.95u
-xcres4n o4n vcm cap_cmim w=1.95u l=1.95u
-xcresx4p o4p vcm cap_cmim w=1.95u l=1.95u
-xcresx4n o4n vcm cap_cmim w=1.95u l=1.95u
+* switched load
+xsres4p o4p res4p vdda 0 vdda 0 tgate wn=0.5u wp=1u
+xcres4p topres4p res4p cap_cmim w=1.95u l=1.95u
+xsresetres4p topres4p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xsresx4p o4p resx4p vdda 0 vdda 0 tgate wn=0.5u wp=1u
+xcresx4p topresx4p resx4p cap_cmim w=1.95u l=1.95u
+xssumresx4p topresx4p vcm vdda 0 vdda 0 tgate wn=4u wp=8u
+xsres4n o4n res4n vdda 0 vdda 0 tgate wn=0.5u wp=1u
+xcres4n topres4n res4n cap_cmim w=1.95u l=1.95u
+xsresetres4n topres4n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xsresx4n o4n resx4n vdda 0 vdda 0 tgate wn=0.5u wp=1u
+xcresx4n topresx4n resx4n cap_cmim w=1.95u l=1.95u
+xssumresx4n topresx4n vcm vdda 0 vdda 0 tgate wn=4u wp=8u
 xwi4p i4p 0 cparasitic c=10f
 xwi4n i4n 0 cparasitic c=10f
 xwo4p o4p 0 cparasitic c=10f
@@ -129,6 +176,15 @@ lservo4 servo4 g4 1e15
 .nodeset v(o2p)=1.5 v(o2n)=1.5 v(i2p)=1.5 v(i2n)=1.5 v(g2)=1
 .nodeset v(o3p)=1.5 v(o3n)=1.5 v(i3p)=1.5 v(i3n)=1.5 v(g3)=1
 .nodeset v(o4p)=1.5 v(o4n)=1.5 v(i4p)=1.5 v(i4n)=1.5 v(g4)=1
+* the switch nodes too, or the operating point at ss_cold falls back to a transient one
+.nodeset v(top1p)=1.5 v(sample1p)=1.5 v(crossin1p)=1.5 v(in1p)=1.5 v(crossdac1p)=1.5 v(res1p)=1.5 v(resx1p)=1.5
+.nodeset v(top1n)=1.5 v(sample1n)=1.5 v(crossin1n)=1.5 v(in1n)=1.5 v(crossdac1n)=1.5 v(res1n)=1.5 v(resx1n)=1.5
+.nodeset v(own2p)=1.5 v(topown2p)=1.5 v(cross2p)=1.5 v(topcross2p)=1.5
+.nodeset v(own2n)=1.5 v(topown2n)=1.5 v(cross2n)=1.5 v(topcross2n)=1.5
+.nodeset v(top3p)=1.5 v(own3p)=1.5 v(dac3p)=1.5 v(cross3p)=1.5 v(dacx3p)=1.5
+.nodeset v(top3n)=1.5 v(own3n)=1.5 v(dac3n)=1.5 v(cross3n)=1.5 v(dacx3n)=1.5
+.nodeset v(res4p)=1.5 v(topres4p)=1.5 v(resx4p)=1.5 v(topresx4p)=1.5
+.nodeset v(res4n)=1.5 v(topres4n)=1.5 v(resx4n)=1.5 v(topresx4n)=1.5
 
 .save v(s1) v(g1) i(vinj1)
 .save v(s2) v(g2) i(vinj2)

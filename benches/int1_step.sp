@@ -26,7 +26,15 @@ vinn inn_src 0 pwl(0 0 1u 1.5 2050n 1.5 2051n 1.25)
 rinn inn_src inn 1k
 
 * clk through 50 ohm with 1 ns edges, rising at 1 us and every 200 ns after it
-vclk clk_src 0 pulse(0 {vdd} 1u 1n 1n 99n 200n)
+* The phase 2 after the step is held for 1 us to the end of the run, because the
+* value at the end of a 90 ns phase is itself up to 0.1% short of the settled one.
+vclk clk_src 0 pwl(0 0
++ 1000n 0 1001n {vdd} 1100n {vdd} 1101n 0
++ 1200n 0 1201n {vdd} 1300n {vdd} 1301n 0
++ 1400n 0 1401n {vdd} 1500n {vdd} 1501n 0
++ 1600n 0 1601n {vdd} 1700n {vdd} 1701n 0
++ 1800n 0 1801n {vdd} 1900n {vdd} 1901n 0
++ 2000n 0 2001n {vdd} 2100n {vdd} 2101n 0)
 rclk clk_src clk 50
 xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb sa sb vdda 0 clkgen
 
@@ -90,7 +98,7 @@ xwvbp vbp 0 cparasitic c=40f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 2.21u
+tran 0.2n 3.11u
 wrdata int1_step.txt v(inp_src) v(inn_src) v(p2) v(p2e) v(x1ap) v(x1an)
 .endc
 

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 the specification and the plan. They worked concrete cases through the event
 equations in small models of their own and ran no circuit. Each finding below
 changed the plan, and each names the test or run that covers it. A second
-reading of the plan against the specification added L1.
+reading of the plan against the specification added L1. W1 and W3 come from
+a reading of the first modulator on transistors, and X2 from a review of the
+changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +97,33 @@ reading of the plan against the specification added L1.
        shift) moved the worst margin from 84.5 to 83.3 degrees, and 200 fF
        moved it to 79.9 degrees. These were single runs on a patched copy of
        the OTA.
+   * - W1
+     - high
+     - int1_step took the value at the end of the 90 ns integrating window as
+       the final value, but at ss_hot that value is itself up to 0.1% short
+       of the settled one. Against the settled value the first cut reads
+       86.08 ns at ss_hot, over the row.
+     - int1_step holds the phase after the step for 1 us and measures
+       against its end, after checking that x1A no longer moves. A 1 um long
+       input pair raises the OTA's transconductance at the same current
+       (doc/notes/int1-settling-ss-hot.md).
+     - int1_step at every corner, and a test of the measurement with a decay
+       that is still 0.07% short after 90 ns. On the drawn pair it is not
+       built yet (pending).
+   * - W3
+     - medium
+     - ota_ac and cmfb_ac left switch resistance out of the feedback
+       networks, although the switches in series with 1.45 pF put a pole
+       and zero near 140 MHz, within three times the crossovers.
+     - The integrators' transmission gates, held on, sit in every network
+       and load of both benches, at the integrators' widths.
+     - ota_ac and cmfb_ac at every corner.
+   * - X2
+     - high
+     - A drawn OTA has one sizing, so a first-stage current set by a
+       parameter of the cell would fail LVS in int1_pair or fall back to the
+       first cut's settling.
+     - All four OTAs are one cell at one current. The first stage's settling
+       was met by the input pair's shape, with no current added.
+     - int1_step and ota_ac at every corner, and power in mod_dc. On the
+       extracted cells they are not built yet (pending).

@@ -1,16 +1,18 @@
 .subckt ota inp inn outp outn cmsense cmgate vcm vbn vbnc vbpc vbp ph1 ph1b ph2 ph2b vdda vssa
 
 * input pair
-* 100 um2 per device for the 4 mV offset budget, 40 uA each near gm/id 10 for 0.42 mS
-xinp foldn inp tail vssa sg13_hv_nmos w=56u l=1.8u ng=8
-xinn foldp inn tail vssa sg13_hv_nmos w=56u l=1.8u ng=8
+* 100 um2 per device for the 4 mV offset budget, 40 uA each
+* 1 um long for gm/id 16 (0.68 mS at tt, 0.54 mS at ss_hot), so the first integrator
+* settles within 70 ns at ss_hot at the same current
+xinp foldn inp tail vssa sg13_hv_nmos w=100u l=1u ng=10
+xinn foldp inn tail vssa sg13_hv_nmos w=100u l=1u ng=10
 
 * tail
 * 80 uA, eight 10 uA units of the vbn reference
 xtail tail vbn vssa vssa sg13_hv_nmos w=40u l=4u ng=8
 
 * pmos current sources
-* 100 uA each, 180 um2 at gm/id 4 keeps their offset share near 0.3 mV
+* 100 uA each, 180 um2 at gm/id 4 keeps their offset share near 0.4 mV
 xsrcp foldp vbp vdda vdda sg13_hv_pmos w=72u l=2.5u ng=8
 xsrcn foldn vbp vdda vdda sg13_hv_pmos w=72u l=2.5u ng=8
 
@@ -25,7 +27,7 @@ xncasp outp vbnc sinkp vssa sg13_hv_nmos w=12u l=0.5u ng=2
 xncasn outn vbnc sinkn vssa sg13_hv_nmos w=12u l=0.5u ng=2
 
 * nmos sinks
-* 40 uA on vbn, four units, 80 um2 for a 0.36 mV offset share
+* 40 uA on vbn, four units, 80 um2 for a 0.33 mV offset share
 xsinkp sinkp vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=4
 xsinkn sinkn vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=4
 * 20 uA under common-mode control, two units, so cmgate carries 0.24 pF of gate

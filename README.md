@@ -53,7 +53,7 @@ Every figure below is from the schematic (no layout is drawn or extracted yet) a
 | ota_dc_gain | at least 50 dB | 72.55 | 70.31 | 72.59 | 74.33 |
 | ota_phase_margin, worst of four configurations | at least 55 deg | 82.87 | 84.28 | 83.35 | 81.82 |
 | cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.56 | 88.13 | 87.57 | 87.26 |
-| int1_settling to 0.1% | at most 80 ns | 61.17 | 79.68 | 66.15 | 48.35 |
+| int1_settling to 0.1% of the value at the end of the phase | at most 80 ns | 61.17 | 79.68 | 66.15 | 48.35 |
 | mod_dc_typical | at most 1% FS at tt | 0.0 | | | |
 | mod_dc_corners | at most 2% FS | 0.0 | 0.0 | 0.0 | 0.0 |
 | mod_dc_mismatch, four fixed-seed samples at tt | at most 2% FS | 0.5556, 0.0, 0.0, 0.0 | | | |
@@ -66,7 +66,21 @@ Every figure below is from the schematic (no layout is drawn or extracted yet) a
 
 Power in brackets is printed by the same runs but judged only at tt, as the specification states it. The mod_dc error is 0.0 where the mean of both streams over clocks 21 to 200 is exactly 0.4 (252 ones of 360 bits); one bit more or less is 0.56% FS. The largest differential states of these runs are 0.94 V (x1) and 0.53 V (x2), in the mismatch samples.
 
-int1_settling at ss_hot meets its row by 0.3 ns only, on the schematic; doc/notes/int1-settling-ss-hot.md has what was tried. The blocks' short benches also ran at nine crossed corners outside CI, all within the same limits (doc/crossed_corners.md).
+The blocks' short benches also ran at nine crossed corners outside CI, all within the same limits (doc/crossed_corners.md).
+
+### OTA with the 1 um input pair
+
+After the run above, the OTA's input pair was made 100 um by 1 um instead of 56 um by 1.8 um, at the same area and current (doc/notes/int1-settling-ss-hot.md). int1_step now measures against the settled value of a phase held for 1 us, ota_ac and cmfb_ac hold the integrators' transmission gates in their networks, and ota_offset is a row of the project's own. The figures below are from the schematic, one `signoff sim signoff/beltim.toml BENCH --corner CORNER` run each, on 2026-12-20. mod_dc was not rerun with this OTA.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| ota_dc_gain | at least 50 dB | 75.38 | 73.03 | 75.56 | 77.15 |
+| ota_phase_margin, worst of four configurations | at least 55 deg | 81.35 | 82.98 | 81.74 | 80.0 |
+| cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.41 | 87.68 | 87.42 | 87.17 |
+| int1_settling to 0.1% of the settled value | at most 80 ns | 47.45 | 67.55 | 52.44 | 37.18 |
+| ota_offset, 3 sigma about the mean of 30 samples (own row) | at most 4 mV | 3.33 | | | |
+
+With the first-cut OTA the same int1_step read 86.08 ns at ss_hot and ota_offset read 4.01 mV (doc/notes/ota-offset.md). The plan's budgets for the OTA are 56 dB, 60 degrees and 70 ns at ss_hot on the schematic. The supply current did not change. An operating point of one OTA with the bias in the unity-gain feedback of ota_offset draws 262.9 uA from VDDA at tt with either input pair, of which the bias takes 60.7 uA, so the four OTAs take 0.81 mA of the 1.1 mA budget and the modulator's power is expected to stay near 3.02 mW.
 
 ### Run time of the 200-clock modulator
 

@@ -1,0 +1,16 @@
+# OTA offset of the first cut
+
+ota_offset closes the OTA in unity-gain feedback, each output on the input of opposite sign, with a bench servo in place of the switched-capacitor common-mode feedback, and prints inp - inn at the operating point. That is the signed input-referred offset, so the row takes 3 sigma about the mean of 30 fixed-seed samples. With the first-cut OTA, `signoff sim signoff/beltim.toml ota_offset --corner tt --samples 30` read 4.01 mV on the schematic (samples from -2.32 to 3.88 mV, sigma 1.27 mV), just over the 4 mV budget, although each input device has the planned 100 um2.
+
+The input pair is only part of it. Referred to the input, each matched pair of current devices adds its threshold mismatch times its own gm over the input pair's gm, and at the first cut's gm/Id of 10.4 the sources, sinks and common-mode devices together added three quarters of the variance of the pair. The 1 um long pair that the first integrator's settling needed (int1-settling-ss-hot.md) raises the input gm from 0.42 mS to 0.68 mS at tt at the same current, so every load share falls by that ratio, and the same run reads 3.33 mV.
+
+| pair | sigma, first cut (mV) | sigma, 1 um pair (mV) |
+| --- | --- | --- |
+| input pair | 1.01 | 1.02 |
+| pmos sources, 180 um2 | 0.60 | 0.38 |
+| nmos sinks on vbn, 80 um2 | 0.52 | 0.33 |
+| nmos sinks on cmgate, 40 um2 | 0.36 | 0.23 |
+| all, root sum of squares | 1.34 | 1.16 |
+| 30 samples, ota_offset | 1.27 | 1.06 |
+
+The shares are estimates from the kit's mismatch coefficients (sg13g2_moshv_mismatch.lib: threshold 7 mV um for nmos and 4.5 mV um for pmos, current factor 0.5% um and 0.4% um, and 3 nm of width and length) and the gm and current of each device from an operating point of the same unity-gain bench at tt. The cascodes are left out, because the devices below them set their current. Threshold mismatch dominates every share. The 3 nm length term is the largest current-factor term of the 1 um pair (0.3% per device, 0.26 mV of its 1.02 mV).
