@@ -95,10 +95,14 @@ xwvbp vbp 0 cparasitic c=40f
 
 .save v(inp_src) v(inn_src) v(p2) v(p2e) v(x1ap) v(x1an)
 
+* klu, and a 1 ns step cap in place of the 0.2 ns that the print step sets, cut the run
+* at ss_cold from 28 to 3 minutes and moved settle_ns by 0.3 ns at tt and ss_cold
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 3.11u
+tran 0.2n 3.11u 0 1n
 wrdata int1_step.txt v(inp_src) v(inn_src) v(p2) v(p2e) v(x1ap) v(x1an)
 .endc
 
