@@ -5,9 +5,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 the specification and the plan. They worked concrete cases through the event
 equations in small models of their own and ran no circuit. Each finding below
 changed the plan, and each names the test or run that covers it. A second
-reading of the plan against the specification added L1. W1 and W3 come from
-a reading of the first modulator on transistors, and X2 from a review of the
-changed plan.
+reading of the plan against the specification added L1. W1 to W5 come from
+a reading of the first modulator on transistors, X1 to X5 from a review of the
+plan changed after it, and Y1 to Y4 from a review, by one reviewer who had only
+the specification and the changed plan, of the first-stage sizes that the k
+study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -95,12 +97,11 @@ changed plan.
      - The drawn int1_pair holds both first-stage OTAs, and a configuration
        of kind analog runs ota_ac, cmfb_ac and int1_step on its extracted
        netlist at every corner, and mod_dc with the extracted pair.
-     - Not built yet: the layout and its configuration are on the pending
-       list. On the schematic at tt, ota_ac with 50 fF added to each folding
-       node (about a fifth of its capacitance, estimated from the margin's
-       shift) moved the worst margin from 84.5 to 83.3 degrees, and 200 fF
-       moved it to 79.9 degrees. These were single runs on a patched copy of
-       the OTA.
+     - signoff/ota.toml runs ota_ac and cmfb_ac on the extracted OTA and
+       signoff/int1_pair.toml runs int1_step on the extracted pair, each at
+       every corner with DRC and LVS. mod_dc still runs the schematics, because
+       the extracted cells made a 5 us window of it 1.48 times slower
+       (doc/notes/mod-dc-extracted.md); that is on the pending list.
    * - W1
      - high
      - int1_step took the value at the end of the 90 ns integrating window as
@@ -131,3 +132,89 @@ changed plan.
        was met by the input pair's shape, with no current added.
      - int1_step and ota_ac at every corner, and power in mod_dc. On the
        extracted cells they are not built yet (pending).
+   * - W2
+     - high
+     - One 200-clock mod_dc run takes 71 to 80 minutes with eight at once, and
+       looser tolerances stop it with "timestep too small" on the VCM node.
+     - The failure is a NaN in the Newton solution, which ngspice reports
+       against the VCM node only because it is the first node it tests
+       (doc/notes/mod-dc-timestep-nan.md). Its cause is not found, so no
+       tolerance was relaxed and the bench keeps Gear, reltol 1e-4, trtol 20.
+     - The run time of every mod_dc run of the last CI run, in the README.
+       The 40 minute budget is not met (pending).
+   * - W4
+     - medium
+     - The OTA rows bind on extracted netlists, but only int1_pair was to be
+       drawn, so no loop could be broken in an extracted OTA.
+     - The OTA is a drawn cell of its own (layout/ota.py), placed twice in the
+       drawn int1_pair (layout/int1_pair.py).
+     - signoff/ota.toml (ota_ac, cmfb_ac, DRC, LVS) and signoff/int1_pair.toml
+       (int1_step, DRC, LVS), every corner, extracted.
+   * - W5
+     - low
+     - Latches start in whatever state the numerics give, so bit streams can't
+       compare two solver settings.
+     - Settings are compared on the error, the peak states and the power over
+       clocks 21 to 200.
+     - No setting was changed, so no comparison was made
+       (doc/notes/mod-dc-run-time.md).
+   * - X1
+     - high
+     - The kit's cap_cmim figure gives 0.18% between the paths' first-stage
+       gains at 3 sigma, more than the budget's 0.1%.
+     - The k study sweeps k with 3-sigma offsets of opposite sign on both
+       stages and 3-sigma path mismatch.
+     - doc/k_study.md. At the present sizes (3.33 mV OTA offset, 31.25 fF
+       unit) k = 15/16 gives 63.94 dB and 1.123 V in the model, so the sndr
+       and state_swing rows are missed. The study's choice, k = 15/16 with a
+       2 mV offset and a 62.5 fF unit, is reviewed in Y1 to Y4 and not built.
+   * - X3
+     - medium
+     - cmfb_ac could not break the common-mode loop inside an extracted OTA.
+     - The drawn OTA keeps cmsense and cmgate as separate pins, joined in
+       int1_pair's channel and by the benches.
+     - cmfb_ac on the extracted OTA at every corner (signoff/ota.toml).
+   * - X4
+     - medium
+     - The 25 minute budget for mod_dc was read on an idle core.
+     - 40 minutes a run with eight at once, goal 25.
+     - The README's run times. Not met (pending).
+   * - X5
+     - medium
+     - mod_dc's post script gets no signoff header or netlist, so it can't
+       simulate the model's parameters on the cells that mod_dc runs.
+     - mod_dc becomes a command bench once the agreement figure is built.
+     - Not built yet (pending, model_bench and model_agreement).
+   * - Y1
+     - high
+     - With a 62.5 fF unit and 400 um2 input devices, the first integrator's
+       feedback factor is 0.508 and its load 2.67 pF at ss_hot, so 70 ns needs
+       1.16 mS, 76 uA in each input device and 380 uA an OTA. Four such OTAs
+       bring the modulator to 5.6 mW at 3.3 V, over the 5 mW row.
+     - A second OTA cell for int2 at the present current, with its own 400 um2
+       pair, for about 4.4 mW.
+     - mod_dc power at tt and int1_step at ss_hot, once the sizes are built.
+   * - Y2
+     - medium
+     - With 0.93 pF of input gate capacitance the fastest configuration is the
+       first integrator holding, whose crossover moves to 72 MHz at ff_cold.
+       With the folding pole near 120 MHz the margin falls to about 53
+       degrees.
+     - A folding pole of at least about 150 MHz, budgeted before layout.
+     - ota_ac and cmfb_ac at every corner, once the sizes are built.
+   * - Y3
+     - medium
+     - The state row asks for 3-sigma offsets alone, and the k study's table
+       of offsets alone gives 1.135 V at k = 15/16 and 2 mV, over the 1.1 V
+       target. The chosen point's 1.010 V comes from the corner with path
+       mismatch.
+     - state_swing is judged at both corners over more tone phases, and the
+       states are rescaled through int2 if it stays over 1.1 V.
+     - The k study and the state_swing row (pending).
+   * - Y4
+     - low
+     - 2 mV at 3 sigma leaves 0.447 mV sigma for every device but the input
+       pair (0.495 mV at 400 um2), which is tighter than "each share below the
+       pair's".
+     - The current devices together stay within 0.447 mV sigma.
+     - The OTA offset bench, 30 samples, once the sizes are built.
