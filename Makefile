@@ -16,9 +16,12 @@ setup:
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# the 200-clock modulator at one corner
+# the 200-clock modulator at one corner, showing the deck's progress lines from its log
+RUN_LOG = build/signoff/beltim.sim.mod_dc/spec/mod_dc/$(CORNER)/run.log
 run: setup
-	signoff sim $(CONFIG) mod_dc --corner $(CORNER) --samples 0
+	@signoff sim $(CONFIG) mod_dc --corner $(CORNER) --samples 0 & sim=$$!; \
+	tail -n 0 -F --pid=$$sim $(RUN_LOG) 2>/dev/null | grep --line-buffered "^mod_dc at"; \
+	wait $$sim
 
 # one bench at one corner while designing: make sim BENCH=ota_ac
 sim:

@@ -59,7 +59,25 @@ cdb db 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
+
+* a line each simulated microsecond shows the progress of the run in its log
+let step = 1u
+let next = step
+stop when time > $&next
 tran 2n 41.05u
+repeat 40
+  if time[length(time) - 1] < next
+    break
+  end
+  let done = 1e6 * next
+  echo mod_dc at $&done of 41 us
+  delete all
+  let next = next + step
+  if next < 40.5u
+    stop when time > $&next
+  end
+  resume
+end
 let power = -v(vdda) * i(vsup)
 let energy = integ(power)
 let ibias_out = @n.xdut.xbias.xrefn.nsg13_hv_nmos[ids]

@@ -85,7 +85,7 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 
 | command | what it does |
 | --- | --- |
-| `make run` | the 200-clock modulator at typical, printing its figures (over an hour on one core; see the run times above) |
+| `make run` | the 200-clock modulator at typical, with a line for each simulated microsecond and then its figures (over an hour on one core; see the run times above) |
 | `make test` | the pytest cases, then `signoff run signoff/beltim.toml`, which is what CI runs (`.ci/run`) |
 | `make sim BENCH=ota_ac CORNER=ss_hot` | one bench at one corner while designing |
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |

@@ -34,3 +34,20 @@ Tried on the first 5 us at ss_cold (ramp and twenty clocks), five runs at once:
 Reltol 2e-4 with trtol 20 then lost the timestep on the VCM node at 0.318 us in the fourth mismatch sample at tt, during the supply ramp, while comparator A's output latch and the clock generator's gap latch resolved at VDDA = 1.05 V. The failure moves or goes away with almost any change to the deck (another stop time, a saved node list, abstol 1e-10, the Sparse solver), while gmin 1e-15 and itl4 50 kept it. On the same sample's first 1.2 us, reltol 1e-4 with trtol 20 ran through (46 s against 65 s at trtol 7).
 
 mod_dc therefore keeps the Newton tolerance at reltol 1e-4 and raises trtol from 7 to 20, which lets the step grow only where the truncation error allows it, with KLU and a 2 ns print step, and it writes the raw time points instead of a linearized copy. Its time-out is 180 minutes. The circuit is unchanged. Every run is still far over the 8 minutes that the plan budgeted; the README gives the times of the last runs.
+
+The timestep failure that every looser option brought back was followed to a NaN in the Newton solution (mod-dc-timestep-nan.md). Its source is not found, so the options above stay, and no run with new options was compared against them. A run still takes 71 to 80 minutes with eight at once, against a budget of 40 minutes (goal 25). chgtol 1e-13 halved the Newton iterations of the first 3 us, and device evaluation is 84% of the time, so if the rest of the run behaves like its first 3 us, chgtol alone would bring a run to about 45 minutes with eight at once. That is an estimate from the iteration count, not a measured run. A 10 ns step cap lets the quiet second half of each phase step at 10 ns instead of the 2 ns print step and saves a little more. Both wait for the failure to be mended, and the 25-minute goal needs more than these two options.
+
+signoff sim prints nothing until a run has ended. The deck therefore stops its transient at each whole microsecond (`stop when time > N us`), prints `mod_dc at N of 41 us` into its log and resumes, and `make run` follows that log and shows these lines while the run goes on. The pauses leave the solution alone. On the clock generator's deck with the mod_dc options and the tried gap delay, 10 us at ff_cold, they added 37 to 18,046 time points. mod_dc at ff_cold with the tried gap delay of clkgen-gap-kick.md stopped at the same 1.20431 us with and without them.
+
+With the pauses and the present options, the first 5.05 us of mod_dc ran through at every corner (ngspice on the deck and header that `signoff sim signoff/beltim.toml mod_dc --corner CORNER --samples 0` writes, stop time shortened, schematic, four at once with about six other runs on the eight cores):
+
+| corner | time points | iterations | wall time (s) |
+| --- | --- | --- | --- |
+| tt | 13,578 | 68,440 | 689 |
+| ss_hot | 12,948 | 65,516 | 662 |
+| ss_cold | 13,754 | 70,145 | 696 |
+| ff_cold | 14,007 | 71,385 | 701 |
+
+The ss_cold window took 13,754 time points and 70,145 iterations, against 13,504 and 69,117 for the first 5 us in the trtol 20 row of the table above.
+
+Whole runs with the pauses were then started at tt (through `make run`), ss_hot, ss_cold and ff_cold, four at once with three to five other runs on the eight cores. After 49 minutes they had reached 26, 27, 26 and 24 us without a failure and were stopped, so they gave no figures. At that pace a whole run takes about 80 minutes.
