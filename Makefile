@@ -1,5 +1,5 @@
 CONFIG := signoff/beltim.toml
-CONFIGS := signoff/ota.toml signoff/beltim.toml
+CONFIGS := signoff/ota.toml signoff/int1_pair.toml signoff/beltim.toml
 CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
