@@ -165,8 +165,8 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
      - The k study sweeps k with 3-sigma offsets of opposite sign on both
        stages and 3-sigma path mismatch.
      - doc/k_study.md. At the present sizes (3.33 mV OTA offset, 31.25 fF
-       unit) k = 15/16 gives 63.94 dB and 1.123 V in the model, so the sndr
-       and state_swing rows are missed. The study's choice, k = 15/16 with a
+       unit) k = 15/16 gives 63.80 dB and 1.189 V in the model, so the sndr
+       row is missed and the state_swing row met with 0.011 V to spare. The study's choice, k = 15/16 with a
        2 mV offset and a 62.5 fF unit, is reviewed in Y1 to Y4 and not built.
    * - X3
      - medium

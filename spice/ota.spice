@@ -35,10 +35,10 @@ xcmp sinkp cmgate vssa vssa sg13_hv_nmos w=10u l=4u ng=2
 xcmn sinkn cmgate vssa vssa sg13_hv_nmos w=10u l=4u ng=2
 
 * fixed load
-* 0.25 pF per side: the folding-node pole near 400 MHz keeps 80 degrees with
-* half the planned load, and the first integrator settles 5 ns sooner at ss_hot
-xloadp outp vssa cap_cmim w=12.85u l=12.85u
-xloadn outn vssa cap_cmim w=12.85u l=12.85u
+* 0.15 pF per side: the drawn pair adds about 0.18 pF of wiring on each output, which
+* the folding-node pole near 400 MHz carries with 80 degrees in the holding configurations
+xloadp outp vssa cap_cmim w=10u l=10u
+xloadn outn vssa cap_cmim w=10u l=10u
 
 * common-mode sense
 * 150 fF each, twice the reference capacitor, against 0.24 pF on cmgate

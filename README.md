@@ -103,7 +103,7 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 | `make test` | the pytest cases, then `signoff run signoff/beltim.toml`, which is what CI runs (`.ci/run`) |
 | `make sim BENCH=ota_ac CORNER=ss_hot` | one bench at one corner while designing |
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
-| `python3 -m model.k_study > doc/k_study.md` | the behavioural model's k study (about 2 minutes on one core), which writes `doc/k_study.md` |
+| `python3 -m model.k_study --offsets 2 3 3.33 4 5 > doc/k_study.md` | the behavioural model's k study (about 2 minutes on one core), which writes `doc/k_study.md` |
 
 `make run` and `make test` install the Python packages they need. Each run leaves its decks, logs and data under `build/signoff/`.
 
