@@ -112,9 +112,9 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        against its end, after checking that x1A no longer moves. A 1 um long
        input pair raises the OTA's transconductance at the same current
        (doc/notes/int1-settling-ss-hot.md).
-     - int1_step at every corner, and a test of the measurement with a decay
-       that is still 0.07% short after 90 ns. On the drawn pair it is not
-       built yet (pending).
+     - int1_step at every corner, on the schematic in signoff/beltim.toml
+       and on the extracted pair in signoff/int1_pair.toml, and a test of the
+       measurement with a decay that is still 0.07% short after 90 ns.
    * - W3
      - medium
      - ota_ac and cmfb_ac left switch resistance out of the feedback
@@ -130,8 +130,8 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        first cut's settling.
      - All four OTAs are one cell at one current. The first stage's settling
        was met by the input pair's shape, with no current added.
-     - int1_step and ota_ac at every corner, and power in mod_dc. On the
-       extracted cells they are not built yet (pending).
+     - int1_step on the extracted pair and ota_ac on the extracted OTA at
+       every corner, and power in mod_dc on the schematic.
    * - W2
      - high
      - One 200-clock mod_dc run takes 71 to 80 minutes with eight at once, and

@@ -2,7 +2,7 @@
 
 beltim is a second-order switched-capacitor delta-sigma modulator for the precision ADC of a microcontroller, on IHP SG13G2 with sg13_hv devices (VDDA 3.0 to 3.6 V, -40 to 125 C). Two interleaved paths, A and B, run from one 5 MHz clock and sample the input on alternate clock edges. Together they form one 10 MS/s modulator with an oversampling ratio of 50 in a 100 kHz band, while no integrator is clocked faster than 5 MHz. The paths are derived by block digital filtering, and a cross-coupling coefficient k = 15/16 (15 of 16 unit capacitors) keeps the integrators' offsets from accumulating.
 
-Every block is hand-written SPICE on the kit's devices, in `spice/`, one block a file, with the reason for each size beside the device. Benches are plain ngspice decks in `benches/`, and their measurements are Python scripts beside them.
+Every block is hand-written SPICE on the kit's devices, in `spice/`, one block a file, with the reason for each size beside the device. The OTA and the first-stage pair are drawn by short KLayout scripts in `layout/`. Benches are plain ngspice decks in `benches/`, and their measurements are Python scripts beside them. The behavioural model is a Python package in `model/`.
 
 ## Block diagram
 
@@ -21,9 +21,9 @@ Phase 1 is CLK high and phase 2 is CLK low. Path A holds in phase 1 and integrat
 
 | block | file | content |
 | --- | --- | --- |
-| ota | spice/ota.spice | NMOS-input folded cascode, switched-capacitor CMFB, 0.25 pF fixed load per side, four instances |
+| ota | spice/ota.spice | NMOS-input folded cascode with a 100 um by 1 um input pair, switched-capacitor CMFB, 0.15 pF fixed load per side, four instances; drawn |
 | bias | spice/bias.spice | four bias voltages from the 10 uA IBIAS |
-| int1_pair | spice/int1_pair.spice | both first-stage integrators, Cs1 = 0.5 pF as 16 units, 15-unit cross capacitors, Cf1 = 2 pF |
+| int1_pair | spice/int1_pair.spice | both first-stage integrators, Cs1 = 0.5 pF as 16 units of 4.51 um square, 15-unit cross capacitors, Cf1 = 2 pF; drawn |
 | int2 | spice/int2.spice | second-stage integrator, Cf2 = 0.5 pF, two instances |
 | comparator | spice/comparator.spice | StrongARM with a NAND SR latch, two instances |
 | clkgen | spice/clkgen.spice | non-overlapping phases, early phases, strobes and drivers |
@@ -44,63 +44,79 @@ Phase 1 is CLK high and phase 2 is CLK low. Path A holds in phase 1 and integrat
 
 VCM, the references and the input must not rise ahead of VDDA, because the switches' junctions conduct into an unpowered VDDA.
 
+## Layout
+
+Two cells are drawn, each by a script that make runs into `build/layout/` (`make layout`), with the kit's PCells. Both join each device terminal to a horizontal metal-2 track of its net through an upright column of its own, in a channel between the rows of devices.
+
+| cell | script | size | content |
+| --- | --- | --- | --- |
+| ota | layout/ota.py | 99.9 um by 62.2 um | a row of current sinks and the tail, a row of the input pair as a crossed quad with the nmos cascodes and CMFB switches, the channel, the pmos row, and the six capacitors |
+| int1_pair | layout/int1_pair.py | 294.8 um by 303.7 um | two OTA copies mirrored about the pair's axis, the switches and selection gates of both paths in rows under and over the channel, each pmos over its nmos, and the capacitor array with Cf1 beside it |
+
+The array holds the 184 first-stage units in 16 rows of 12 between a ring of dummy units, whose plates are tied to VSSA. Each row carries one top plate (path A or B, positive or negative side), in the row order Ap Bp Bn An An Bn Bp Ap twice, so that the rows of each plate have the array's centre as their centroid. Along each row the three branches alternate in the pattern s i d s i d d i s d i s (sample, cross input, cross DAC), which is symmetric about the upright axis. One cross input and one cross DAC unit of each plate stay empty, mirrored between the paths. The four Cf1 stand crossed about the array (A positive top left, A negative bottom right, B the other two), so that each path's pair of them has the array's centre. The top plates leave each row on a top-metal strip through a via slot to metal 4, on the side of their path, and both paths' wires are mirror images. The extracted wiring on the four top-plate nodes is 176 to 194 fF and on the four virtual grounds 118 to 136 fF, mirrored between the paths (`signoff extract signoff/int1_pair.toml int1_pair`).
+
+![OTA layout](doc/ota_layout.png)
+
+![int1_pair layout](doc/int1_pair_layout.png)
+
+The pictures are made by `make plots` (layout/render.py). The drawn cells are compared by LVS with their schematics less the wire estimates, which make writes to `build/lvs/`.
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn or extracted yet) and was printed by `signoff run signoff/beltim.toml` in one run of `.ci/run` on a clean clone of commit ada1b59, on 2026-12-20, with mod_dc at Gear, reltol 1e-4, trtol 20. The rows of OTA gain, phase margin and first-integrator settling bind on extracted netlists, so on the schematic they are not yet signed off (`signoff/pending`, int1_pair_layout). The behavioural model's rows and the decimator's rows are not built yet and stand on the pending list.
+The figures below come from the runs named in each table. "Extracted" figures simulate the cells that signoff extracts from the drawn layouts (capacitance only), "schematic" figures the hand-written netlists with their wire estimates.
+
+### Drawn cells, extracted
+
+`signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` on 2026-12-20, each SIGNOFF PASS, with DRC and LVS passing on both cells.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| ota_dc_gain | at least 50 dB | 72.55 | 70.31 | 72.59 | 74.33 |
-| ota_phase_margin, worst of four configurations | at least 55 deg | 82.87 | 84.28 | 83.35 | 81.82 |
-| cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.56 | 88.13 | 87.57 | 87.26 |
-| int1_settling to 0.1% of the value at the end of the phase | at most 80 ns | 61.17 | 79.68 | 66.15 | 48.35 |
-| mod_dc_typical | at most 1% FS at tt | 0.0 | | | |
-| mod_dc_corners | at most 2% FS | 0.0 | 0.0 | 0.0 | 0.0 |
-| mod_dc_mismatch, four fixed-seed samples at tt | at most 2% FS | 0.5556, 0.0, 0.0, 0.0 | | | |
-| power, VDDA | at most 5 mW at tt | 3.0189 | (2.7093) | (2.7015) | (3.3478) |
-| startup | at most 3 us | 0.7995 | 0.6995 | 0.5995 | 0.7995 |
-| comparator_decision (stretch, plan budget) | at most 3 ns | 1.081 | 1.672 | 1.091 | 0.7808 |
-| clock_gap (stretch, plan budget) | at least 4 ns | 6.404 | 9.463 | 6.393 | 4.614 |
-| sampling_skew (stretch, plan budget) | at most 0.2 ns | 0.01316 | 0.07366 | 0.004417 | 0.01841 |
-| branch_signs (own row) | 0 wrong | 0 | | | |
+| ota_phase_margin, worst of four configurations | at least 55 deg | 81.28 | 82.94 | 81.75 | 79.87 |
+| ota_dc_gain (own row of ota.toml) | at least 50 dB | 75.38 | 73.03 | 75.45 | 77.16 |
+| cmfb_phase_margin (own row of ota.toml) | at least 55 deg | 88.40 | 88.52 | 88.28 | 88.29 |
+| int1_settling to 0.1% of the settled value | at most 80 ns | 54.95 | 77.20 | 59.68 | 43.04 |
 
-Power in brackets is printed by the same runs but judged only at tt, as the specification states it. The mod_dc error is 0.0 where the mean of both streams over clocks 21 to 200 is exactly 0.4 (252 ones of 360 bits); one bit more or less is 0.56% FS. The largest differential states of these runs are 0.94 V (x1) and 0.53 V (x2), in the mismatch samples.
+The extraction adds 636 fF of wiring to the OTA and 7.5 pF to the pair. The first run of the pair, with the OTA's fixed load at 0.25 pF, read 81.14 ns at ss_hot, and the load was reduced to 0.15 pF (doc/notes/int1-settling-extracted.md). The planted layout fault ota_quad_drain (a drain of the crossed input quad on the wrong folding node) was caught by LVS.
 
-The blocks' short benches also ran at nine crossed corners outside CI, all within the same limits (doc/crossed_corners.md).
+### Modulator and blocks, schematic
 
-### OTA with the 1 um input pair
-
-After the run above, the OTA's input pair was made 100 um by 1 um instead of 56 um by 1.8 um, at the same area and current (doc/notes/int1-settling-ss-hot.md). int1_step now measures against the settled value of a phase held for 1 us, ota_ac and cmfb_ac hold the integrators' transmission gates in their networks, and ota_offset is a row of the project's own. The figures below are from the schematic, one `signoff sim signoff/beltim.toml BENCH --corner CORNER` run each, on 2026-12-20. mod_dc was not rerun with this OTA.
+One `signoff sim signoff/beltim.toml BENCH --corner CORNER --samples 0` run each on 2026-12-20, with the final OTA (1 um input pair, 0.15 pF fixed load), schematic.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
 | ota_dc_gain | at least 50 dB | 75.38 | 73.03 | 75.56 | 77.15 |
-| ota_phase_margin, worst of four configurations | at least 55 deg | 81.35 | 82.98 | 81.74 | 80.0 |
-| cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.41 | 87.68 | 87.42 | 87.17 |
-| int1_settling to 0.1% of the settled value | at most 80 ns | 47.45 | 67.55 | 52.44 | 37.18 |
-| ota_offset, 3 sigma about the mean of 30 samples (own row) | at most 4 mV | 3.33 | | | |
+| ota_phase_margin, worst of four configurations | at least 55 deg | 80.27 | 82.01 | 80.69 | 78.71 |
+| cmfb_phase_margin, worst of four configurations | at least 55 deg | 86.49 | 86.76 | 86.46 | 86.25 |
+| int1_settling to 0.1% of the settled value | at most 80 ns | 45.92 | 65.2 | 50.45 | 35.63 |
 
-With the first-cut OTA the same int1_step read 86.08 ns at ss_hot and ota_offset read 4.01 mV (doc/notes/ota-offset.md). The plan's budgets for the OTA are 56 dB, 60 degrees and 70 ns at ss_hot on the schematic. The supply current did not change. An operating point of one OTA with the bias in the unity-gain feedback of ota_offset draws 262.9 uA from VDDA at tt with either input pair, of which the bias takes 60.7 uA, so the four OTAs take 0.81 mA of the 1.1 mA budget and the modulator's power is expected to stay near 3.02 mW.
+ota_offset, a row of the project's own, read 3.33 mV (3 sigma about the mean of 30 fixed-seed samples at tt, limit 4 mV) with the 1 um input pair and the 0.25 pF load, whose size does not enter the offset (`signoff sim signoff/beltim.toml ota_offset --corner tt --samples 30`).
 
-### Run time of the 200-clock modulator
+The whole modulator's rows (mod_dc) were last run with the first-cut OTA, in the CI run of commit ada1b59: 0.0% FS at every corner, at most 0.5556% FS over the four mismatch samples, 3.0189 mW at tt and start-up within 0.7995 us. The blocks' short benches also ran at nine crossed corners outside CI (doc/crossed_corners.md).
 
-The plan budgets 8 minutes for one mod_dc run. The runs of the CI run above, eight at once on eight cores, took:
+### Behavioural model
+
+The model's k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`) runs the two-path event equations with 3-sigma OTA offsets of opposite sign on the two paths, on both stages, and a 3-sigma difference between the first-stage DAC weights of the paths. At k = 15/16, the measured 3.33 mV offset and the present 31.25 fF unit it gives 63.80 dB for a -6 dBFS 10 kHz tone and a largest state of 1.189 V, so the present sizes miss the 64 dB row. The study's choice, a 62.5 fF unit and a 2 mV offset, gives 65.17 dB and 1.010 V. A review of that change found that four OTAs at the current its settling needs would take 5.6 mW, and it waits for a second OTA cell for int2 (doc/design_review.rst, Y1 to Y4). The model has no finite gain, settling or noise yet, and its command bench and the model rows are not built.
+
+### Run time
+
+One mod_dc run covers 200 path clocks after a 1 us supply ramp. In the CI run of commit ada1b59, eight at once on eight cores, the runs took:
 
 | run | tt | ss_hot | ss_cold | ff_cold | tt samples 1 to 4 |
 | --- | --- | --- | --- | --- | --- |
 | minutes | 75 | 71 | 76 | 80 | 75, 74, 74, 75 |
-| time points | 128,377 | 119,379 | 126,987 | 134,156 | about 128,000 each |
 
-The whole `.ci/run` took 104 minutes, against the 30 that the specification aims at and near the 120 that a CI run may take. Before trtol was raised from 7 to 20, the runs at tt, its four samples, ss_cold and ff_cold, seven at once, took 99 to 100 minutes each and gave the same error, stream means and start-up at tt, and power within 0.01% (3.0186 mW against 3.0189 mW). doc/notes/mod-dc-run-time.md lists the options tried and why looser tolerances were not kept.
+and the whole `.ci/run` took 104 minutes. The plan's budget is 40 minutes a run with eight at once (goal 25), and the specification aims at 30 minutes for CI. Looser solver tolerances end in a NaN in the Newton solution, whose cause is not found (doc/notes/mod-dc-timestep-nan.md), so none was relaxed, and mod_dc runs on the schematics because the extracted cells made it 1.48 times slower (doc/notes/mod-dc-extracted.md). Both stand on the pending list.
 
 ## Running it
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. signoff judges every row of `signoff/beltim.toml` against the locked limits in `signoff/beltim.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. signoff judges every row of `signoff/ota.toml`, `signoff/int1_pair.toml` and `signoff/beltim.toml` against the locked limits that each includes (`signoff/*.limits.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 | command | what it does |
 | --- | --- |
 | `make run` | the 200-clock modulator at typical, with a line for each simulated microsecond and then its figures (over an hour on one core; see the run times above) |
-| `make test` | the pytest cases, then `signoff run signoff/beltim.toml`, which is what CI runs (`.ci/run`) |
+| `make layout` | the drawn cells' GDS and their LVS schematics, in `build/` |
+| `make test` | the layouts, the pytest cases, then `signoff run` on `signoff/ota.toml`, `signoff/int1_pair.toml` and `signoff/beltim.toml` in turn, which is what CI runs (`.ci/run`) |
+| `make plots` | the layout pictures in `doc/` |
 | `make sim BENCH=ota_ac CORNER=ss_hot` | one bench at one corner while designing |
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
 | `python3 -m model.k_study --offsets 2 3 3.33 4 5 > doc/k_study.md` | the behavioural model's k study (about 2 minutes on one core), which writes `doc/k_study.md` |
@@ -109,4 +125,4 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 
 ## Status
 
-Built: every analog block as transistors, the whole modulator, and the benches for every transistor row. The behavioural model (`model/`) has its ideal event equations with capacitor ratios, path mismatch and OTA offsets, its tone analysis and the k study. Not built yet: the model's finite gain, settling and kT/C noise and its command bench, the sinc3 decimator, the drawn int1_pair with its extraction, the datasheet and three of the planted faults. `signoff/pending` lists each of them and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn OTA and first-stage pair with their configurations of kind analog, the behavioural model's event equations with capacitor ratios, OTA offsets and path mismatch, its tone analysis and the k study, and two planted faults (cross_dac_crossed in a circuit, ota_quad_drain in the layout). Not built yet: the sizes that the k study asks for, the model's finite gain, settling and kT/C noise and its command bench, the sinc3 decimator, the datasheet and two planted faults. The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
