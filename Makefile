@@ -1,5 +1,5 @@
 CONFIG := signoff/beltim.toml
-CONFIGS := signoff/ota.toml signoff/int1_pair.toml signoff/beltim.toml
+DRAWN := ota int1_pair
 CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -53,9 +53,22 @@ sim: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and the target fails when any of them fails
+# the drawn cells' configurations run beside the modulator's, which takes longest, and
+# their logs follow its own; the last lines are the three verdicts, and the target fails
+# when any of them fails
 test: setup layout pytest
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/test; status=0; \
+	for name in $(DRAWN); do \
+	  ( signoff run signoff/$$name.toml > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; \
+	{ signoff run $(CONFIG); echo $$? > build/test/beltim.status; } | tee build/test/beltim.log; \
+	wait; \
+	for name in $(DRAWN); do cat build/test/$$name.log; done; \
+	for name in $(DRAWN) beltim; do \
+	  [ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
+	  grep "^SIGNOFF" build/test/$$name.log || status=1; \
+	done; \
+	exit $$status
 
 # the sign and size of every capacitor's charge packet
 branch-sign:

@@ -49,12 +49,12 @@ ROWS = {
 
 # capacitors: name, side in um, top plate, bottom plate
 CAPS = [
-    ("loadp", 10.0, "outp", "vssa"),
+    ("loadp", 11.58, "outp", "vssa"),
     ("sensep", 10.0, "outp", "cmsense"),
     ("refp", 7.0, "refoutp", "refsensep"),
     ("refn", 7.0, "refoutn", "refsensen"),
     ("sensen", 10.0, "outn", "cmsense"),
-    ("loadn", 10.0, "outn", "vssa"),
+    ("loadn", 11.58, "outn", "vssa"),
 ]
 
 # one horizontal track a net in the channel between the nmos and pmos rows

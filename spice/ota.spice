@@ -35,10 +35,11 @@ xcmp sinkp cmgate vssa vssa sg13_hv_nmos w=10u l=4u ng=2
 xcmn sinkn cmgate vssa vssa sg13_hv_nmos w=10u l=4u ng=2
 
 * fixed load
-* 0.15 pF per side: the drawn pair adds about 0.18 pF of wiring on each output, which
-* the folding-node pole near 400 MHz carries with 80 degrees in the holding configurations
-xloadp outp vssa cap_cmim w=10u l=10u
-xloadn outn vssa cap_cmim w=10u l=10u
+* 0.2 pF per side: the drawn pair adds about 0.18 pF of wiring on each output, so the
+* first integrator settles within 80 ns at ss_hot when extracted, and the folding-node
+* pole near 400 MHz keeps about 80 degrees in the holding configurations
+xloadp outp vssa cap_cmim w=11.58u l=11.58u
+xloadn outn vssa cap_cmim w=11.58u l=11.58u
 
 * common-mode sense
 * 150 fF each, twice the reference capacitor, against 0.24 pF on cmgate

@@ -21,7 +21,7 @@ Phase 1 is CLK high and phase 2 is CLK low. Path A holds in phase 1 and integrat
 
 | block | file | content |
 | --- | --- | --- |
-| ota | spice/ota.spice | NMOS-input folded cascode with a 100 um by 1 um input pair, switched-capacitor CMFB, 0.15 pF fixed load per side, four instances; drawn |
+| ota | spice/ota.spice | NMOS-input folded cascode with a 100 um by 1 um input pair, switched-capacitor CMFB, 0.2 pF fixed load per side, four instances; drawn |
 | bias | spice/bias.spice | four bias voltages from the 10 uA IBIAS |
 | int1_pair | spice/int1_pair.spice | both first-stage integrators, Cs1 = 0.5 pF as 16 units of 4.51 um square, 15-unit cross capacitors, Cf1 = 2 pF; drawn |
 | int2 | spice/int2.spice | second-stage integrator, Cf2 = 0.5 pF, two instances |
@@ -50,8 +50,8 @@ Two cells are drawn, each by a script that make runs into `build/layout/` (`make
 
 | cell | script | size | content |
 | --- | --- | --- | --- |
-| ota | layout/ota.py | 99.9 um by 62.2 um | a row of current sinks and the tail, a row of the input pair as a crossed quad with the nmos cascodes and CMFB switches, the channel, the pmos row, and the six capacitors |
-| int1_pair | layout/int1_pair.py | 294.8 um by 303.7 um | two OTA copies mirrored about the pair's axis, the switches and selection gates of both paths in rows under and over the channel, each pmos over its nmos, and the capacitor array with Cf1 beside it |
+| ota | layout/ota.py | 99.9 um by 63.8 um | a row of current sinks and the tail, a row of the input pair as a crossed quad with the nmos cascodes and CMFB switches, the channel, the pmos row, and the six capacitors |
+| int1_pair | layout/int1_pair.py | 294.8 um by 305.3 um | two OTA copies mirrored about the pair's axis, the switches and selection gates of both paths in rows under and over the channel, each pmos over its nmos, and the capacitor array with Cf1 beside it |
 
 The array holds the 184 first-stage units in 16 rows of 12 between a ring of dummy units, whose plates are tied to VSSA. Each row carries one top plate (path A or B, positive or negative side), in the row order Ap Bp Bn An An Bn Bp Ap twice, so that the rows of each plate have the array's centre as their centroid. Along each row the three branches alternate in the pattern s i d s i d d i s d i s (sample, cross input, cross DAC), which is symmetric about the upright axis. One cross input and one cross DAC unit of each plate stay empty, mirrored between the paths. The four Cf1 stand crossed about the array (A positive top left, A negative bottom right, B the other two), so that each path's pair of them has the array's centre. The top plates leave each row on a top-metal strip through a via slot to metal 4, on the side of their path, and both paths' wires are mirror images. The extracted wiring on the four top-plate nodes is 176 to 194 fF and on the four virtual grounds 118 to 136 fF, mirrored between the paths (`signoff extract signoff/int1_pair.toml int1_pair`).
 
@@ -74,22 +74,22 @@ The figures below come from the runs named in each table. "Extracted" figures si
 | ota_phase_margin, worst of four configurations | at least 55 deg | 81.28 | 82.94 | 81.75 | 79.87 |
 | ota_dc_gain (own row of ota.toml) | at least 50 dB | 75.38 | 73.03 | 75.45 | 77.16 |
 | cmfb_phase_margin (own row of ota.toml) | at least 55 deg | 88.40 | 88.52 | 88.28 | 88.29 |
-| int1_settling to 0.1% of the settled value | at most 80 ns | 54.95 | 77.20 | 59.68 | 43.04 |
+| int1_settling to 0.1% of the settled value | at most 80 ns | 56.06 | 79.02 | 60.79 | 44.17 |
 
-The extraction adds 636 fF of wiring to the OTA and 7.5 pF to the pair. The first run of the pair, with the OTA's fixed load at 0.25 pF, read 81.14 ns at ss_hot, and the load was reduced to 0.15 pF (doc/notes/int1-settling-extracted.md). The planted layout fault ota_quad_drain (a drain of the crossed input quad on the wrong folding node) was caught by LVS.
+The extraction adds 636 fF of wiring to the OTA and 7.5 pF to the pair. The first run of the pair, with the OTA's fixed load at 0.25 pF, read 81.14 ns at ss_hot. A 0.15 pF load read 77.20 ns but stopped a mismatch sample of mod_dc in the supply ramp (doc/notes/mod-dc-sample-ramp.md), so the OTA has 0.2 pF (doc/notes/int1-settling-extracted.md). The settling figures above are from `signoff run signoff/int1_pair.toml --only spec` with the 0.2 pF load, the OTA's from a `signoff run signoff/ota.toml` with it. The planted layout fault ota_quad_drain (a drain of the crossed input quad on the wrong folding node) was caught by LVS.
 
 ### Modulator and blocks, schematic
 
-One `signoff sim signoff/beltim.toml BENCH --corner CORNER --samples 0` run each on 2026-12-20, with the final OTA (1 um input pair, 0.15 pF fixed load), schematic.
+One `signoff sim signoff/beltim.toml BENCH --corner CORNER --samples 0` run each on 2026-12-20, with the final OTA (1 um input pair, 0.2 pF fixed load), schematic.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
 | ota_dc_gain | at least 50 dB | 75.38 | 73.03 | 75.56 | 77.15 |
-| ota_phase_margin, worst of four configurations | at least 55 deg | 80.27 | 82.01 | 80.69 | 78.71 |
-| cmfb_phase_margin, worst of four configurations | at least 55 deg | 86.49 | 86.76 | 86.46 | 86.25 |
+| ota_phase_margin, worst of four configurations | at least 55 deg | 80.87 | 82.56 | 81.27 | 79.42 |
+| cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.02 | 87.29 | 87.02 | 86.79 |
 | int1_settling to 0.1% of the settled value | at most 80 ns | 45.92 | 65.2 | 50.45 | 35.63 |
 
-ota_offset, a row of the project's own, read 3.33 mV (3 sigma about the mean of 30 fixed-seed samples at tt, limit 4 mV) with the 1 um input pair and the 0.25 pF load, whose size does not enter the offset (`signoff sim signoff/beltim.toml ota_offset --corner tt --samples 30`).
+ota_offset, a row of the project's own, read 3.33 mV (3 sigma about the mean of 30 fixed-seed samples at tt, limit 4 mV) with the 1 um input pair and the 0.25 pF load, whose size does not enter the DC offset (`signoff sim signoff/beltim.toml ota_offset --corner tt --samples 30`).
 
 The whole modulator's rows (mod_dc) were last run with the first-cut OTA, in the CI run of commit ada1b59: 0.0% FS at every corner, at most 0.5556% FS over the four mismatch samples, 3.0189 mW at tt and start-up within 0.7995 us. The blocks' short benches also ran at nine crossed corners outside CI (doc/crossed_corners.md).
 
@@ -115,7 +115,7 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 | --- | --- |
 | `make run` | the 200-clock modulator at typical, with a line for each simulated microsecond and then its figures (over an hour on one core; see the run times above) |
 | `make layout` | the drawn cells' GDS and their LVS schematics, in `build/` |
-| `make test` | the layouts, the pytest cases, then `signoff run` on `signoff/ota.toml`, `signoff/int1_pair.toml` and `signoff/beltim.toml` in turn, which is what CI runs (`.ci/run`) |
+| `make test` | the layouts, the pytest cases, then `signoff run` on `signoff/beltim.toml` with `signoff/ota.toml` and `signoff/int1_pair.toml` beside it, whose logs follow; the last three lines are the verdicts. This is what CI runs (`.ci/run`) |
 | `make plots` | the layout pictures in `doc/` |
 | `make sim BENCH=ota_ac CORNER=ss_hot` | one bench at one corner while designing |
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
