@@ -67,31 +67,31 @@ The figures below come from the runs named in each table. "Extracted" figures si
 
 ### Drawn cells, extracted
 
-`signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` on 2026-12-20, each SIGNOFF PASS, with DRC and LVS passing on both cells.
+From `signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` in the `.ci/run` of commit ae2c284 on a clean clone, on 2026-12-20. Both ended SIGNOFF PASS, with DRC and LVS passing on both cells and the planted layout fault caught.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| ota_phase_margin, worst of four configurations | at least 55 deg | 81.28 | 82.94 | 81.75 | 79.87 |
+| ota_phase_margin, worst of four configurations | at least 55 deg | 81.75 | 83.38 | 82.21 | 80.42 |
 | ota_dc_gain (own row of ota.toml) | at least 50 dB | 75.38 | 73.03 | 75.45 | 77.16 |
-| cmfb_phase_margin (own row of ota.toml) | at least 55 deg | 88.40 | 88.52 | 88.28 | 88.29 |
+| cmfb_phase_margin (own row of ota.toml) | at least 55 deg | 88.94 | 89.08 | 88.84 | 88.83 |
 | int1_settling to 0.1% of the settled value | at most 80 ns | 56.06 | 79.02 | 60.79 | 44.17 |
 
-The extraction adds 636 fF of wiring to the OTA and 7.5 pF to the pair. The first run of the pair, with the OTA's fixed load at 0.25 pF, read 81.14 ns at ss_hot. A 0.15 pF load read 77.20 ns but stopped a mismatch sample of mod_dc in the supply ramp (doc/notes/mod-dc-sample-ramp.md), so the OTA has 0.2 pF (doc/notes/int1-settling-extracted.md). The settling figures above are from `signoff run signoff/int1_pair.toml --only spec` with the 0.2 pF load, the OTA's from a `signoff run signoff/ota.toml` with it. The planted layout fault ota_quad_drain (a drain of the crossed input quad on the wrong folding node) was caught by LVS.
+The extraction adds 636 fF of wiring to the OTA and 7.5 pF to the pair. The first run of the pair, with the OTA's fixed load at 0.25 pF, read 81.14 ns at ss_hot. A 0.15 pF load read 77.20 ns but stopped a mismatch sample of mod_dc in the supply ramp (doc/notes/mod-dc-sample-ramp.md), so the OTA has 0.2 pF (doc/notes/int1-settling-extracted.md). The planted layout fault ota_quad_drain (a drain of the crossed input quad on the wrong folding node) was caught by LVS.
 
 ### Modulator and blocks, schematic
 
-One `signoff sim signoff/beltim.toml BENCH --corner CORNER --samples 0` run each on 2026-12-20, with the final OTA (1 um input pair, 0.2 pF fixed load), schematic.
+From `signoff run signoff/beltim.toml` in the same `.ci/run` of commit ae2c284, schematic, with the final OTA (1 um input pair, 0.2 pF fixed load).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
 | ota_dc_gain | at least 50 dB | 75.38 | 73.03 | 75.56 | 77.15 |
 | ota_phase_margin, worst of four configurations | at least 55 deg | 80.87 | 82.56 | 81.27 | 79.42 |
 | cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.02 | 87.29 | 87.02 | 86.79 |
-| int1_settling to 0.1% of the settled value | at most 80 ns | 45.92 | 65.2 | 50.45 | 35.63 |
+| int1_settling to 0.1% of the settled value | at most 80 ns | 46.92 | 66.13 | 51.71 | 35.93 |
 
 ota_offset, a row of the project's own, read 3.33 mV (3 sigma about the mean of 30 fixed-seed samples at tt, limit 4 mV) with the 1 um input pair and the 0.25 pF load, whose size does not enter the DC offset (`signoff sim signoff/beltim.toml ota_offset --corner tt --samples 30`).
 
-The whole modulator's rows (mod_dc) were last run with the first-cut OTA, in the CI run of commit ada1b59: 0.0% FS at every corner, at most 0.5556% FS over the four mismatch samples, 3.0189 mW at tt and start-up within 0.7995 us. The blocks' short benches also ran at nine crossed corners outside CI (doc/crossed_corners.md).
+The whole modulator's rows (mod_dc) last finished, with the first-cut OTA, in the CI run of commit ada1b59: 0.0% FS at every corner, at most 0.5556% FS over the four mismatch samples, 3.0189 mW at tt and start-up within 0.7995 us. With the final OTA, the first 5 us of mod_dc ran through at all four corners and samples (`signoff sim signoff/beltim.toml mod_dc` with the stop time cut to 5.05 us), and the whole runs of the CI run of ae2c284 had not finished when this was written (see Run time). The blocks' short benches also ran at nine crossed corners outside CI (doc/crossed_corners.md).
 
 ### Behavioural model
 
