@@ -141,7 +141,9 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        (doc/notes/mod-dc-timestep-nan.md). Its cause is not found, so no
        tolerance was relaxed and the bench keeps Gear, reltol 1e-4, trtol 20.
      - The run time of every mod_dc run of the last CI run, in the README.
-       The 40 minute budget is not met (pending).
+       The 40 minute budget is not met (pending). The same failure stopped a
+       mismatch sample in the supply ramp while a comparator regenerated with
+       its strobe held (doc/notes/mod-dc-sample-ramp.md, pending).
    * - W4
      - medium
      - The OTA rows bind on extracted netlists, but only int1_pair was to be
