@@ -53,7 +53,7 @@ Two cells are drawn, each by a script that make runs into `build/layout/` (`make
 | ota | layout/ota.py | 99.9 um by 63.8 um | a row of current sinks and the tail, a row of the input pair as a crossed quad with the nmos cascodes and CMFB switches, the channel, the pmos row, and the six capacitors |
 | int1_pair | layout/int1_pair.py | 294.8 um by 305.3 um | two OTA copies mirrored about the pair's axis, the switches and selection gates of both paths in rows under and over the channel, each pmos over its nmos, and the capacitor array with Cf1 beside it |
 
-The array holds the 184 first-stage units in 16 rows of 12 between a ring of dummy units, whose plates are tied to VSSA. Each row carries one top plate (path A or B, positive or negative side), in the row order Ap Bp Bn An An Bn Bp Ap twice, so that the rows of each plate have the array's centre as their centroid. Along each row the three branches alternate in the pattern s i d s i d d i s d i s (sample, cross input, cross DAC), which is symmetric about the upright axis. One cross input and one cross DAC unit of each plate stay empty, mirrored between the paths. The four Cf1 stand crossed about the array (A positive top left, A negative bottom right, B the other two), so that each path's pair of them has the array's centre. The top plates leave each row on a top-metal strip through a via slot to metal 4, on the side of their path, and both paths' wires are mirror images. The extracted wiring on the four top-plate nodes is 176 to 194 fF and on the four virtual grounds 118 to 136 fF, mirrored between the paths (`signoff extract signoff/int1_pair.toml int1_pair`).
+The array holds the 184 first-stage units in 16 rows of 12 between a ring of dummy units, whose plates are tied to VSSA. Each row carries one top plate (path A or B, positive or negative side), in the row order Ap Bp Bn An An Bn Bp Ap twice, so that the rows of each plate have the array's centre as their centroid. Along each row the three branches alternate in the pattern s i d s i d d i s d i s (sample, cross input, cross DAC), which is symmetric about the upright axis. One cross input and one cross DAC unit of each plate stay empty, mirrored between the paths. The four Cf1 stand crossed about the array (A positive top left, A negative bottom right, B the other two), so that each path's pair of them has the array's centre. The top plates leave each row on a top-metal strip through a via slot to metal 4, on the side of their path, and both paths' wires are mirror images. In the extraction of the CI run of commit ae2c284 the wiring on the four top-plate nodes is 176 to 194 fF, on the four virtual grounds 116 to 135 fF and on the four outputs 163 to 182 fF. The virtual grounds pair up across the mirror with the sides exchanged (A positive with B negative, 116 fF, and A negative with B positive, 131 to 135 fF), since each OTA reaches one Cf1 beside it and one across the array.
 
 ![OTA layout](doc/ota_layout.png)
 
