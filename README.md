@@ -105,7 +105,7 @@ One mod_dc run covers 200 path clocks after a 1 us supply ramp. In the CI run of
 | --- | --- | --- | --- | --- | --- |
 | minutes | 75 | 71 | 76 | 80 | 75, 74, 74, 75 |
 
-and the whole `.ci/run` took 104 minutes. In the `.ci/run` of commit ae2c284 (final OTA, the drawn cells' configurations running beside), started at 15:33, the four corner runs had reached 33 to 37 us of their 41 us after 71 to 72 minutes and the four samples 33 us after 65 minutes, all without a failure, at 16:49. The runs at tt, ss_hot and ss_cold then finished in 81, 78 and 81 minutes (schematic; error_pct_fs 0.0 at each, power 2.7095 mW at ss_hot), and at 16:59, when this was written, ff_cold and the four samples were at 39 to 40 us after 75 to 82 minutes, so the whole `.ci/run` time is not known. At that pace each run takes 80 to 90 minutes, and the whole `.ci/run` about 100 minutes. The plan's budget is 40 minutes a run with eight at once (goal 25), and the specification aims at 30 minutes for CI. Looser solver tolerances end in a NaN in the Newton solution, whose cause is not found (doc/notes/mod-dc-timestep-nan.md), so none was relaxed, and mod_dc runs on the schematics because the extracted cells made it 1.48 times slower (doc/notes/mod-dc-extracted.md). Both stand on the pending list.
+and the whole `.ci/run` took 104 minutes. In the `.ci/run` of commit ae2c284 (final OTA, the drawn cells' configurations running beside), started at 15:33, the four corner runs had reached 33 to 37 us of their 41 us after 71 to 72 minutes and the four samples 33 us after 65 minutes, all without a failure, at 16:49. The runs at tt, ss_hot and ss_cold then finished in 81, 78 and 81 minutes (schematic; error_pct_fs 0.0, 0.0 and 0.5556% FS against 1% and 2%, power 3.0188 mW at tt, start-up 0.7995 us at most), and at 16:59, when this was written, ff_cold and the four samples were at 39 to 40 us after 75 to 82 minutes, so the whole `.ci/run` time is not known. At that pace each run takes 80 to 90 minutes, and the whole `.ci/run` about 100 minutes. The plan's budget is 40 minutes a run with eight at once (goal 25), and the specification aims at 30 minutes for CI. Looser solver tolerances end in a NaN in the Newton solution, whose cause is not found (doc/notes/mod-dc-timestep-nan.md), so none was relaxed, and mod_dc runs on the schematics because the extracted cells made it 1.48 times slower (doc/notes/mod-dc-extracted.md). Both stand on the pending list.
 
 ## Running it
 
