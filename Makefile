@@ -33,11 +33,14 @@ build/layout/%.gds: layout/%.py layout/draw.py
 
 build/layout/int1_pair.gds: build/layout/ota.gds
 
-# committed pictures of the drawn cells
+# committed pictures of the drawn cells, and the datasheet's curves from the model
+# and from the runs that make test leaves in build/signoff
 plots: $(LAYOUTS)
 	for cell in ota int1_pair; do \
 	  $(KLAYOUT) -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/render.py || exit 1; \
 	done
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) doc/plots.py
 
 # the 200-clock modulator at one corner, showing the deck's progress lines from its log
 RUN_LOG = build/signoff/beltim.sim.mod_dc/spec/mod_dc/$(CORNER)/run.log

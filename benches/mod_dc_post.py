@@ -76,6 +76,22 @@ def peak_states(table, rises):
     return peaks
 
 
+def output_delays(table, rises, falls, pin, edges):
+    # each change of a path bit over the kept clocks, against the last clock
+    # edge before it: rising for da, falling for db
+    time = column(table, "time")
+    kept = (time >= rises[FIRST_CLOCK - 1]) & (time <= rises[LAST_CLOCK])
+    level = 0.5 * np.median(column(table, "v(vdda)")[kept])
+    signal = column(table, f"v({pin})")
+    changes = np.concatenate([crossings(time[kept], signal[kept], level, rising=True),
+                              crossings(time[kept], signal[kept], level, rising=False)])
+    before = np.searchsorted(edges, changes) - 1
+    if len(changes) == 0 or np.any(before < 0):
+        raise MeasureError(f"{pin} does not change after a clock edge in the kept clocks")
+    delays = changes - edges[before]
+    return 1e9 * delays.min(), 1e9 * delays.max()
+
+
 def startup_us(table, rises, falls):
     # settled values only: each phase is sampled 1 ns before the edge that ends it
     time = column(table, "time")
@@ -108,6 +124,8 @@ def main():
         power = mean_power_mw(table, rises)
         startup, unsettled = startup_us(table, rises, falls)
         x1_peak, x2_peak = peak_states(table, rises)
+        da_delays = output_delays(table, rises, falls, "da", rises)
+        db_delays = output_delays(table, rises, falls, "db", falls)
     except MeasureError as failure:
         print(f"mod_dc_post: {failure}", file=sys.stderr)
         return 1
@@ -120,6 +138,10 @@ def main():
     print(f"power_mw = {power:.4f}")
     print(f"x1_peak_v = {x1_peak:.4f}")
     print(f"x2_peak_v = {x2_peak:.4f}")
+    print(f"da_delay_min_ns = {da_delays[0]:.3f}")
+    print(f"da_delay_max_ns = {da_delays[1]:.3f}")
+    print(f"db_delay_min_ns = {db_delays[0]:.3f}")
+    print(f"db_delay_max_ns = {db_delays[1]:.3f}")
     if startup is None:
         # a lower bound, so the row fails with the run length instead of passing
         print(f"start-up not reached in the {unsettled * 1e6:.1f} us after the ramp")

@@ -146,3 +146,38 @@ def test_peak_states_over_the_kept_clocks():
     x1_peak, x2_peak = mod_dc_post.peak_states(table, rises)
     assert x1_peak == pytest.approx(0.2)
     assert x2_peak == pytest.approx(0.5)
+
+
+def test_output_delays_from_their_own_edges():
+    rng = np.random.default_rng(2)
+    bits_a, bits_b = rng.integers(0, 2, 201), rng.integers(0, 2, 201)
+    table = synthetic(bits_a, bits_b)
+    # steps between the 1 ns samples, 3 ns after the clock's crossing at half
+    # its edge; a swapped edge would read about 100 ns
+    table["v(da)"] = stream(table["time"], bits_a, 3.5e-9)
+    table["v(db)"] = stream(table["time"], bits_b, 103.5e-9)
+    _, _, rises, falls = mod_dc_post.path_bits(table)
+    da = mod_dc_post.output_delays(table, rises, falls, "da", rises)
+    db = mod_dc_post.output_delays(table, rises, falls, "db", falls)
+    assert da == pytest.approx((3.0, 3.0), abs=0.05)
+    assert db == pytest.approx((3.0, 3.0), abs=0.05)
+
+
+@pytest.mark.parametrize("early, late", [(3.5e-9, 8.5e-9), (8.5e-9, 3.5e-9)])
+def test_output_delays_pick_both_ends(early, late):
+    rng = np.random.default_rng(3)
+    bits = rng.integers(0, 2, 201)
+    table = synthetic(bits, bits)
+    time = table["time"]
+    table["v(da)"] = np.where(time < 20e-6, stream(time, bits, early), stream(time, bits, late))
+    _, _, rises, falls = mod_dc_post.path_bits(table)
+    low, high = mod_dc_post.output_delays(table, rises, falls, "da", rises)
+    assert low == pytest.approx(3.0, abs=0.05)
+    assert high == pytest.approx(8.0, abs=0.05)
+
+
+def test_output_delays_need_a_change():
+    table = synthetic(np.ones(201, dtype=int), np.ones(201, dtype=int))
+    _, _, rises, falls = mod_dc_post.path_bits(table)
+    with pytest.raises(MeasureError):
+        mod_dc_post.output_delays(table, rises, falls, "da", rises)
