@@ -8,13 +8,14 @@ LVS_NETLISTS := build/lvs/ota.spice build/lvs/int1_pair.spice build/lvs/dacsel.s
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup layout plots run test sim pytest branch-sign crossed clean
+.PHONY: all setup layout plots run test sim pytest branch-sign crossed decim-bench decim-reset decim-flow clean
 
 all: test
 
 setup:
-	@for tool in ngspice klayout signoff; do \
+	@for tool in ngspice klayout signoff iverilog vvp openroad; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
@@ -84,6 +85,11 @@ crossed:
 	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  signoff sim benches/crossed_corners.toml $$bench --corner $$corner || status=1; \
 	done; done; exit $$status
+
+# the decimator: its RTL against the model's words, its reset test in Icarus, and its
+# flow through OpenROAD at the slow and fast corners, each judged by its rows
+decim-bench decim-reset decim-flow:
+	signoff sim $(CONFIG) $(subst -,_,$@) --corner tt
 
 clean:
 	rm -rf build spec

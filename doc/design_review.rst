@@ -80,7 +80,9 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
      - DA is captured on the falling edge and DB on the rising edge.
      - mod_dc reads the streams on those edges, and a model test shows a
        one-event slip in pairing in SNDR (tests/test_model_loop.py). The
-       decimator bench case is not built yet (pending).
+       late_clock case of decim_bench moves both bits to 0.5 ns after their
+       edges and the decimator's clock 1 ns late, and fails a decimator that
+       takes DA on the rising edge (tests/test_decim_bench.py).
    * - R7
      - medium
      - The 200-clock transistor run was budgeted at 8 minutes, but about 600

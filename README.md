@@ -61,6 +61,33 @@ The array holds the 184 first-stage units in 16 rows of 12 between a ring of dum
 
 The pictures are made by `make plots` (layout/render.py). The drawn cells are compared by LVS with their schematics less the wire estimates, which make writes to `build/lvs/`.
 
+## Decimator
+
+The decimator in `rtl/decimator.sv` is a third-order cascaded integrator-comb (sinc3) filter that decimates the interleaved 10 MS/s stream by 20 to 14-bit words at 500 kS/s. It runs on CLK, which the chip that instantiates beltim and the decimator level-shifts into its 1.2 V domain together with DA and DB. DA is registered on the falling edge, about half a clock after it changes, and at each rising edge the three integrators take that DA and the present DB as two consecutive events, A first. After every tenth clock the three combs run once, and the word is latched with valid high for one clock.
+
+| port | direction | width | function |
+| --- | --- | --- | --- |
+| clk | input | 1 | CLK, 5 MHz |
+| rst_n | input | 1 | asynchronous reset, active low, clears every register |
+| da | input | 1 | DA, path A's bit, 1 for a decision of +1 |
+| db | input | 1 | DB, path B's bit |
+| word | output | 14 | two's complement, changes at the rising edge at which valid rises |
+| valid | output | 1 | high for one clock with each new word |
+
+Each bit counts as +1 for 1 and -1 for 0, so a DC input u (in units of VREF, full scale at 1) reads a word of 8000 u, the gain 20^3 of the filter, and one LSB is VREF/8000. The registers wrap in 14 bits, and the output range of -8000 to 8000 fits them. The sinc3 window spans 58 events, so the first two words after reset see a partly empty window (1540 and 6860 for a full-scale input), and the third is the first whole one. rst_n must be released while DA and DB carry bits, because the integrators take both on the first rising edge after it (doc/notes/decimator-reset-inputs.md).
+
+The model's decimator, `model/decimator.py`, repeats the filter bit for bit from the path decisions of `model/loop.py`. Three command benches judge it, each at tt alone, because the RTL benches see no process corner and the flow times the slow and fast corners itself.
+
+| bench | what it runs | figures |
+| --- | --- | --- |
+| decim_bench | `benches/decim_bench.py`: the Icarus testbench `benches/decimator_tb.sv` drives DA and DB from three streams of 1200 path clocks of the model's event equations at k = 15/16 with fixed-seed capacitor mismatch (0.4 FS DC, a 0.5 FS 25 kHz sine, and the same sine with both bits changing 0.5 ns after their edges and the decimator's clock 1 ns late), and compares every word with the model's | failures, compared |
+| decim_reset | `benches/decim_reset.py`: the reset test `benches/decimator_reset_tb.sv` holds the inputs unknown through reset, then drives random bits and samples all 15 output bits around every clock edge for 100 clocks after release | unknown_outputs |
+| decim_flow | `flow/decimator/flow.py`: the stock OpenROAD flow for ihp-sg13g2 (`flow/decimator/config.mk`, repaired at the slow and fast corners) into `build/flow/decimator/`, then OpenSTA on the routed design at each corner alone with its SPEF and a derate of 5% (`flow/decimator/constraint.sdc`) | setup and hold slack at each corner, the derate in force, detailed-route violations |
+
+The third case of decim_bench covers a decimator that takes DA on the rising edge, which then pairs each DB with the next DA. The planted fault decim_pairs_swapped (`tests/faults/decim_pairs_swapped.patch`) adds DB ahead of DA in the integrators, and decim_bench must fail on it.
+
+The SDC takes DA as launched by the rising edge and DB by the falling edge, each within 20 ns, and the words as read by the rising edge, with 20 ns of output delay. The clock has 0.5 ns of uncertainty on setup and 0.1 ns on hold (doc/notes/decimator-flow-routing.md).
+
 ## Results
 
 The figures below come from the runs named in each table. "Extracted" figures simulate the cells that signoff extracts from the drawn layouts (capacitance only), "schematic" figures the hand-written netlists with their wire estimates.
@@ -97,6 +124,24 @@ The whole modulator's rows (mod_dc) last finished, with the first-cut OTA, in th
 
 The model's k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`) runs the two-path event equations with 3-sigma OTA offsets of opposite sign on the two paths, on both stages, and a 3-sigma difference between the first-stage DAC weights of the paths. At k = 15/16, the measured 3.33 mV offset and the present 31.25 fF unit it gives 63.80 dB for a -6 dBFS 10 kHz tone and a largest state of 1.189 V, so the present sizes miss the 64 dB row. The study's choice, a 62.5 fF unit and a 2 mV offset, gives 65.17 dB and 1.010 V. A review of that change found that four OTAs at the current its settling needs would take 5.6 mW, and it waits for a second OTA cell for int2 (doc/design_review.rst, Y1 to Y4). The model has no finite gain, settling or noise yet, and its command bench and the model rows are not built.
 
+### Decimator
+
+From `signoff sim signoff/beltim.toml BENCH --corner tt` for decim_bench, decim_reset and decim_flow, run before the decimator was committed, on 2026-12-20. The first two simulate the RTL in Icarus against the model's decimator, and the flow's figures are OpenSTA's on the routed netlist.
+
+| row | limit | figure |
+| --- | --- | --- |
+| decimator_bench, words unlike the model's | at most 0 | 0 |
+| decimator_bench_compared, words compared | at least 100 | 360 |
+| decimator_reset, unknown output bits after release | at most 0 | 0 (401 samples of 15 bits) |
+| decimator_setup_slow, setup slack at the slow corner | at least 0 ns | 70.61 |
+| decimator_hold_slow, hold slack at the slow corner | at least 0 ns | 0.607 |
+| decimator_setup_fast, setup slack at the fast corner | at least 0 ns | 75.80 |
+| decimator_hold_fast, hold slack at the fast corner | at least 0 ns | 0.195 |
+| decimator_derate, derate in force | at least 5% | 5 |
+| decimator_route, detailed-route violations | at most 0 | 0 |
+
+The slow corner is the kit's sg13g2_stdcell_slow_1p08V_125C and the fast one sg13g2_stdcell_fast_1p32V_m40C. The routed block has 1394 cells (19,020 um2, 47% of a 201.6 um square core), and the flow took 7.9 and 8.7 minutes in two runs on two cores. The planted fault decim_pairs_swapped was caught by decimator_bench with 355 failing words of 360 (`signoff run` on a configuration holding only the decimator's benches and this fault, `--only faults`).
+
 ### Run time
 
 One mod_dc run covers 200 path clocks after a 1 us supply ramp. In the CI run of commit ada1b59, eight at once on eight cores, the runs took:
@@ -109,7 +154,7 @@ and the whole `.ci/run` took 104 minutes. In the `.ci/run` of commit ae2c284 (fi
 
 ## Running it
 
-The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. signoff judges every row of `signoff/ota.toml`, `signoff/int1_pair.toml` and `signoff/beltim.toml` against the locked limits that each includes (`signoff/*.limits.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. signoff judges every row of `signoff/ota.toml`, `signoff/int1_pair.toml` and `signoff/beltim.toml` against the locked limits that each includes (`signoff/*.limits.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 | command | what it does |
 | --- | --- |
@@ -118,6 +163,7 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 | `make test` | the layouts, the pytest cases, then `signoff run` on `signoff/beltim.toml` with `signoff/ota.toml` and `signoff/int1_pair.toml` beside it, whose logs follow; the last three lines are the verdicts. This is what CI runs (`.ci/run`) |
 | `make plots` | the layout pictures in `doc/` |
 | `make sim BENCH=ota_ac CORNER=ss_hot` | one bench at one corner while designing |
+| `make decim-bench`, `make decim-reset`, `make decim-flow` | the decimator's bench, reset test and flow, each through `signoff sim` at tt |
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
 | `python3 -m model.k_study --offsets 2 3 3.33 4 5 > doc/k_study.md` | the behavioural model's k study (about 2 minutes on one core), which writes `doc/k_study.md` |
 
@@ -125,4 +171,4 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 
 ## Status
 
-Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn OTA and first-stage pair with their configurations of kind analog, the behavioural model's event equations with capacitor ratios, OTA offsets and path mismatch, its tone analysis and the k study, and two planted faults (cross_dac_crossed in a circuit, ota_quad_drain in the layout). Not built yet: the sizes that the k study asks for, the model's finite gain, settling and kT/C noise and its command bench, the sinc3 decimator, the datasheet and two planted faults. The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn OTA and first-stage pair with their configurations of kind analog, the behavioural model's event equations with capacitor ratios, OTA offsets and path mismatch, its tone analysis and the k study, the sinc3 decimator with its bench, reset test and flow, and three planted faults (cross_dac_crossed in a circuit, ota_quad_drain in the layout, decim_pairs_swapped in the logic). Not built yet: the sizes that the k study asks for, the model's finite gain, settling and kT/C noise and its command bench, the datasheet and a second circuit fault. The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
