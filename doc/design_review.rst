@@ -29,7 +29,8 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        moves the noise-transfer zeros into the band, and k = 15/16. The ideal
        loop then gives 66.5 dB.
      - The model's k study (doc/k_study.md, ideal SNDR against k) and the
-       sndr row, which is not built yet (pending).
+       sndr row of the model bench, missed by 0.14 to 0.41 dB at the present
+       sizes (doc/model.md).
    * - R2
      - high
      - x1 peaks at 1.65 to 1.8 V differential at -6 dBFS, over the 1.2 V row,
@@ -37,8 +38,8 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
      - a1 = 0.25 with Cf1 = 2 pF, and int2 has separate x1 and DAC
        capacitors (c = 0.5, b2 = 0.25).
      - A model test that bounds both states on the ideal loop
-       (tests/test_model_loop.py) and the state_swing row, which is not built
-       yet (pending). mod_dc prints the peak states of the transistor run at
+       (tests/test_model_loop.py) and the state_swing row of the model bench,
+       met at every corner (doc/model.md). mod_dc prints the peak states of the transistor run at
        0.4 FS (x1_peak_v, x2_peak_v).
    * - R3
      - high
@@ -49,9 +50,9 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        100 um2, and k = 15/16.
      - mod_dc_mismatch (four fixed-seed mismatch samples of the whole
        modulator), and the k study with opposite 3-sigma offsets on both
-       stages (doc/k_study.md). The model's offset samples from the OTA
-       mismatch bench and the state_swing and sndr rows are not built yet
-       (pending).
+       stages (doc/k_study.md). The model bench takes the 3-sigma OTA
+       offset from a DC match analysis with the kit's mismatch figures, and
+       its state_swing row is met and its sndr row missed (doc/model.md).
    * - R4
      - high
      - Phase margin was budgeted in the slowest configuration. The holding
@@ -186,7 +187,9 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
      - mod_dc's post script gets no signoff header or netlist, so it can't
        simulate the model's parameters on the cells that mod_dc runs.
      - mod_dc becomes a command bench once the agreement figure is built.
-     - Not built yet (pending, model_bench and model_agreement).
+     - The command (model/mod_dc.py) is built and tried on a 30-clock copy
+       of the deck at tt. It is not yet in signoff/beltim.toml (pending,
+       model_agreement).
    * - Y1
      - high
      - With a 62.5 fF unit and 400 um2 input devices, the first integrator's

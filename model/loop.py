@@ -32,11 +32,24 @@ class SecondStage:
 
 
 @dataclass
+class Amplifier:
+    """OTA of one integrator as the loop sees it; the defaults are ideal."""
+
+    gain: np.ndarray = np.inf
+    tau: np.ndarray = 0.0
+    slew: np.ndarray = np.inf
+    window: np.ndarray = np.inf
+
+
+@dataclass
 class Path:
     first: FirstStage
     second: SecondStage
     offset1: np.ndarray = 0.0
     offset2: np.ndarray = 0.0
+    amplifier1: Amplifier = field(default_factory=Amplifier)
+    amplifier2: Amplifier = field(default_factory=Amplifier)
+    noise1: np.ndarray = 0.0
 
 
 @dataclass
@@ -76,6 +89,49 @@ class Coefficients:
     cross_x1: np.ndarray
     cross_b2: np.ndarray
     offset2: np.ndarray
+    leak1: np.ndarray = 1.0
+    charge1: np.ndarray = 1.0
+    leak2: np.ndarray = 1.0
+    charge2: np.ndarray = 1.0
+    amplifier1: Amplifier = field(default_factory=Amplifier)
+    amplifier2: Amplifier = field(default_factory=Amplifier)
+    noise1: np.ndarray = 0.0
+
+
+def finite_gain(gain, total, feedback):
+    """Leak of the held state and share of the new charge for an OTA of dc gain A.
+
+    The virtual ground sits at -x / A. Charge conservation on it over one
+    update gives x' (1 + (1 + Ct / Cf) / A) = x (1 + 1 / A) + q, with Ct every
+    capacitor on the virtual ground and q the ideal increment.
+    """
+    inverse = 1.0 / np.asarray(gain, dtype=float)
+    denominator = 1.0 + (1.0 + total / feedback) * inverse
+    return (1.0 + inverse) / denominator, 1.0 / denominator
+
+
+def settle(old, target, amplifier):
+    """Output at the end of the integrating window, slewing first where the step asks for it.
+
+    A single-pole amplifier moves by step (1 - exp(-T / tau)). Where the step
+    needs a slope above the slew rate SR (step > SR tau) it slews for
+    t0 = step / SR - tau and then settles linearly from SR tau short of the target.
+    """
+    tau = np.asarray(amplifier.tau, dtype=float)
+    if not np.any(tau > 0):
+        return target
+    step = target - old
+    size = np.abs(step)
+    slew = np.asarray(amplifier.slew, dtype=float)
+    window = np.asarray(amplifier.window, dtype=float)
+    safe_tau = np.where(tau > 0, tau, 1.0)
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        linear = size * np.exp(-window / safe_tau)
+        slewing_time = size / slew - tau
+        slewed = np.where(window <= slewing_time, size - slew * window, slew * tau * np.exp(-(window - slewing_time) / safe_tau))
+        residual = np.where(size > slew * tau, slewed, linear)
+    residual = np.where(tau > 0, residual, 0.0)
+    return target - np.sign(step) * residual
 
 
 def coefficients(path):
@@ -90,6 +146,8 @@ def coefficients(path):
     # referred to the input through a1, int1 adds (1 + 2k) Vos1 per update
     first_total = first.sample + first.cross_input + first.cross_dac + first.resonator + first.cross_resonator
     second_total = second.x1 + second.dac + second.cross_x1 + second.cross_dac
+    leak1, charge1 = finite_gain(path.amplifier1.gain, first_total, first.feedback)
+    leak2, charge2 = finite_gain(path.amplifier2.gain, second_total, second.feedback)
 
     return Coefficients(
         a1=first.sample / first.feedback,
@@ -103,26 +161,36 @@ def coefficients(path):
         cross_x1=second.cross_x1 / second.feedback,
         cross_b2=second.cross_dac / second.feedback,
         offset2=second_total / second.feedback * path.offset2,
+        leak1=leak1,
+        charge1=charge1,
+        leak2=leak2,
+        charge2=charge2,
+        amplifier1=path.amplifier1,
+        amplifier2=path.amplifier2,
+        noise1=path.noise1,
     )
 
 
-def integrate(p, own, cross, u_own, u_cross):
+def integrate(p, own, cross, u_own, u_cross, noise=0.0):
     """New (x1, x2) of one path, with coefficients p, after its integrating phase.
 
     own holds the path's states from its preceding holding phase, cross the
     states the other path holds meanwhile. u_own was sampled at the start of
-    the phase and u_cross at its end. States and inputs are in units of VREF.
+    the phase and u_cross at its end. noise is this update's sampled noise on
+    x1. States and inputs are in units of VREF.
     """
     v_own = decision(own.x2)
     v_cross = decision(cross.x2)
 
     own_event1 = p.a1 * (u_own - v_own) - p.g * own.x2
     cross_event1 = p.cross_input * u_cross - p.cross_dac * v_cross - p.cross_g * cross.x2
-    x1 = own.x1 + own_event1 + cross_event1 + p.offset1
+    target1 = p.leak1 * own.x1 + p.charge1 * own_event1 + p.charge1 * cross_event1 + p.charge1 * p.offset1
+    x1 = settle(own.x1, target1, p.amplifier1) + noise
 
     own_event2 = p.c * own.x1 - p.b2 * v_own
     cross_event2 = p.cross_x1 * cross.x1 - p.cross_b2 * v_cross
-    x2 = own.x2 + own_event2 + cross_event2 + p.offset2
+    target2 = p.leak2 * own.x2 + p.charge2 * own_event2 + p.charge2 * cross_event2 + p.charge2 * p.offset2
+    x2 = settle(own.x2, target2, p.amplifier2)
 
     return State(x1, x2)
 
@@ -155,7 +223,10 @@ class _Columns:
         return self.u[event, self.columns]
 
 
-def run_paths(path_a, path_b, u, start=None, keep_states=False, progress=None, columns=None):
+NOISE_SEED = 20261220
+
+
+def run_paths(path_a, path_b, u, start=None, keep_states=False, progress=None, columns=None, seed=NOISE_SEED):
     """Both paths over (len(u) - 1) // 2 path clocks.
 
     u holds the 10 MS/s input, event A at even and event B at odd indices,
@@ -167,6 +238,9 @@ def run_paths(path_a, path_b, u, start=None, keep_states=False, progress=None, c
     Unless start gives both states, path A starts from zero and path B one
     event later, where path A's own event takes it. At k = 1 a difference
     between the paths' starting states would never decay.
+
+    Sampled noise on x1 is drawn from a generator seeded with seed, one
+    draw a path and case for every update.
     """
     u = np.asarray(u, dtype=float)
     if u.ndim == 0 or u.shape[0] < 3:
@@ -196,6 +270,9 @@ def run_paths(path_a, path_b, u, start=None, keep_states=False, progress=None, c
     peak_x2 = np.zeros(cases)
     x1_a = np.empty((clocks,) + cases) if keep_states else None
     x1_b = np.empty((clocks,) + cases) if keep_states else None
+    noisy = np.any(np.asarray(coefficients_a.noise1) != 0) or np.any(np.asarray(coefficients_b.noise1) != 0)
+    generator = np.random.default_rng(seed)
+    noise_a = noise_b = 0.0
 
     # path A integrates in phase 2 between events 2m and 2m + 1, path B in the
     # following phase 1 between events 2m + 1 and 2m + 2
@@ -203,13 +280,17 @@ def run_paths(path_a, path_b, u, start=None, keep_states=False, progress=None, c
         if progress and m and m % 20_000 == 0:
             progress(f"path clock {m} of {clocks}")
 
+        if noisy:
+            noise_a = coefficients_a.noise1 * generator.standard_normal(cases)
+            noise_b = coefficients_b.noise1 * generator.standard_normal(cases)
+
         bits_a[m] = decision(a.x2)
-        a = integrate(coefficients_a, a, b, u[2 * m], u[2 * m + 1])
+        a = integrate(coefficients_a, a, b, u[2 * m], u[2 * m + 1], noise_a)
         peak_x1 = np.maximum(peak_x1, np.abs(a.x1))
         peak_x2 = np.maximum(peak_x2, np.abs(a.x2))
 
         bits_b[m] = decision(b.x2)
-        b = integrate(coefficients_b, b, a, u[2 * m + 1], u[2 * m + 2])
+        b = integrate(coefficients_b, b, a, u[2 * m + 1], u[2 * m + 2], noise_b)
         peak_x1 = np.maximum(peak_x1, np.abs(b.x1))
         peak_x2 = np.maximum(peak_x2, np.abs(b.x2))
 

@@ -20,14 +20,56 @@ def interleave(bits_a, bits_b):
     return stream
 
 
-def tone(events, amplitude, frequency, rate=EVENT_RATE, phase=0.0):
+def tone(events, amplitude, frequency, rate=EVENT_RATE, phase=0.0, skew=0.0):
+    """Input samples of a sine, events B (odd) taken skew seconds late."""
     n = np.arange(events)
-    return amplitude * np.sin(2 * np.pi * frequency * n / rate + phase)
+    time = n / rate + skew * (n % 2)
+    return amplitude * np.sin(2 * np.pi * frequency * time + phase)
 
 
 def coherent_frequency(frequency, samples, rate=EVENT_RATE):
     """The frequency nearest to frequency with a whole number of periods in the record."""
     return round(frequency * samples / rate) * rate / samples
+
+
+def _window(samples):
+    angle = 2 * np.pi * np.arange(samples) / samples
+    return 0.35875 - 0.48829 * np.cos(angle) + 0.14128 * np.cos(2 * angle) - 0.01168 * np.cos(3 * angle)
+
+
+def _checked(stream):
+    stream = np.asarray(stream)
+    if stream.ndim != 1 or stream.size == 0 or not np.issubdtype(stream.dtype, np.number) or np.iscomplexobj(stream):
+        raise ValueError("stream must be a non-empty 1-D real array")
+    if not np.all(np.isfinite(stream)):
+        raise ValueError("stream holds values that are not finite")
+    return stream
+
+
+def tone_power(stream, frequency, rate=EVENT_RATE):
+    """Windowed power of the tone at frequency, its bin and TONE_BINS either side."""
+    stream = _checked(stream)
+    samples = stream.size
+    tone_bin = int(round(frequency / (rate / samples)))
+    if not TONE_BINS < tone_bin < samples // 2 - TONE_BINS:
+        raise ValueError(f"tone at {frequency} Hz is outside the spectrum")
+    power = np.abs(np.fft.rfft((stream - stream.mean()) * _window(samples))) ** 2
+    return power[tone_bin - TONE_BINS : tone_bin + TONE_BINS + 1].sum()
+
+
+def fold_rejection(reference, folded, frequency, rate=EVENT_RATE):
+    """dB between a tone at frequency in reference and its fold at rate / 2 - frequency in folded.
+
+    reference is the stream of an in-band tone, folded the stream of the same
+    tone at rate / 2 - frequency, of the same length and amplitude.
+    """
+    if np.size(reference) != np.size(folded):
+        raise ValueError("reference and folded streams differ in length")
+    wanted = tone_power(reference, frequency, rate)
+    image = tone_power(folded, frequency, rate)
+    if wanted <= 0 or image <= 0:
+        raise ValueError("no tone in the reference or no power at the fold")
+    return 10 * np.log10(wanted / image)
 
 
 def sndr(stream, frequency, rate=EVENT_RATE, band=BAND):
@@ -38,11 +80,7 @@ def sndr(stream, frequency, rate=EVENT_RATE, band=BAND):
     side, and the noise is the mean of the other in-band bins above dc, taken
     over every bin of the band.
     """
-    stream = np.asarray(stream)
-    if stream.ndim != 1 or stream.size == 0 or not np.issubdtype(stream.dtype, np.number) or np.iscomplexobj(stream):
-        raise ValueError("stream must be a non-empty 1-D real array")
-    if not np.all(np.isfinite(stream)):
-        raise ValueError("stream holds values that are not finite")
+    stream = _checked(stream)
 
     samples = stream.size
     resolution = rate / samples
@@ -53,9 +91,7 @@ def sndr(stream, frequency, rate=EVENT_RATE, band=BAND):
     if not DC_BINS + TONE_BINS < tone_bin < band_bin - TONE_BINS:
         raise ValueError(f"tone at {frequency} Hz is not inside the band")
 
-    angle = 2 * np.pi * np.arange(samples) / samples
-    window = 0.35875 - 0.48829 * np.cos(angle) + 0.14128 * np.cos(2 * angle) - 0.01168 * np.cos(3 * angle)
-    power = np.abs(np.fft.rfft((stream - stream.mean()) * window)) ** 2
+    power = np.abs(np.fft.rfft((stream - stream.mean()) * _window(samples))) ** 2
 
     tone_bins = slice(tone_bin - TONE_BINS, tone_bin + TONE_BINS + 1)
     signal = power[tone_bins].sum()

@@ -95,7 +95,15 @@ The whole modulator's rows (mod_dc) last finished, with the first-cut OTA, in th
 
 ### Behavioural model
 
-The model's k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`) runs the two-path event equations with 3-sigma OTA offsets of opposite sign on the two paths, on both stages, and a 3-sigma difference between the first-stage DAC weights of the paths. At k = 15/16, the measured 3.33 mV offset and the present 31.25 fF unit it gives 63.80 dB for a -6 dBFS 10 kHz tone and a largest state of 1.189 V, so the present sizes miss the 64 dB row. The study's choice, a 62.5 fF unit and a 2 mV offset, gives 65.17 dB and 1.010 V. A review of that change found that four OTAs at the current its settling needs would take 5.6 mW, and it waits for a second OTA cell for int2 (doc/design_review.rst, Y1 to Y4). The model has no finite gain, settling or noise yet, and its command bench and the model rows are not built.
+The model (doc/model.md) runs the two-path event equations with finite OTA gain, incomplete settling and slewing of the first integrator, 3-sigma OTA offsets on both stages, 3-sigma path mismatch, sampling skew and a sampled-noise estimate from kT/C and .noise. Its command bench, `model`, takes every parameter from ngspice runs of the blocks at the same corner, through the signoff header and netlist. From `signoff sim signoff/beltim.toml model --corner CORNER` at each corner (model, on schematic block figures):
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| sndr | at least 64 dB | 63.76 | 63.86 | 63.82 | 63.59 |
+| state_swing | at most 1.2 V | 1.172 | 1.181 | 1.180 | 1.150 |
+| fold_rejection (stretch) | at least 40 dB | 67.10 | 55.89 | 68.95 | 62.92 |
+
+The bench's match analysis gives a 3-sigma OTA offset of 3.50 to 3.57 mV, and with it and the present 31.25 fF unit the SNDR row is missed at every corner (doc/notes/model-sndr.md). The k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`) chose a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. A review of that change found that four OTAs at the current its settling needs would take 5.6 mW, and it waits for a second OTA cell for int2 (doc/design_review.rst, Y1 to Y4). The agreement of model and transistors (model_agreement) has its command, `python3 -m model.mod_dc`, which is not yet in the configuration.
 
 ### Run time
 
@@ -120,9 +128,10 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 | `make sim BENCH=ota_ac CORNER=ss_hot` | one bench at one corner while designing |
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
 | `python3 -m model.k_study --offsets 2 3 3.33 4 5 > doc/k_study.md` | the behavioural model's k study (about 2 minutes on one core), which writes `doc/k_study.md` |
+| `make sim BENCH=model CORNER=ss_hot` | the model's parameter decks and loop at one corner (under 2 minutes on one core) |
 
 `make run` and `make test` install the Python packages they need. Each run leaves its decks, logs and data under `build/signoff/`.
 
 ## Status
 
-Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn OTA and first-stage pair with their configurations of kind analog, the behavioural model's event equations with capacitor ratios, OTA offsets and path mismatch, its tone analysis and the k study, and two planted faults (cross_dac_crossed in a circuit, ota_quad_drain in the layout). Not built yet: the sizes that the k study asks for, the model's finite gain, settling and kT/C noise and its command bench, the sinc3 decimator, the datasheet and two planted faults. The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn OTA and first-stage pair with their configurations of kind analog, the behavioural model with every effect of the specification, its tone analysis, the k study and its command bench, and three planted faults (cross_dac_crossed and int2_cross_x1_size in circuits, ota_quad_drain in the layout). Not built yet: the sizes that the k study asks for, mod_dc as a command bench in the configuration (its command is built), the sinc3 decimator, the datasheet and the planted fault in the logic. The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
