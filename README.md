@@ -105,7 +105,7 @@ One mod_dc run covers 200 path clocks after a 1 us supply ramp. In the CI run of
 | --- | --- | --- | --- | --- | --- |
 | minutes | 75 | 71 | 76 | 80 | 75, 74, 74, 75 |
 
-and the whole `.ci/run` took 104 minutes. In the `.ci/run` of commit ae2c284 (final OTA, the drawn cells' configurations running beside), started at 15:33, the four corner runs had reached 33 to 37 us of their 41 us after 71 to 72 minutes and the four samples 33 us after 65 minutes, all without a failure, at 16:49. The runs at tt, ss_hot and ss_cold then finished in 81, 78 and 81 minutes (schematic; error_pct_fs 0.0, 0.0 and 0.5556% FS against 1% and 2%, power 3.0188 mW at tt, start-up 0.7995 us at most), and at 16:59, when this was written, ff_cold and the four samples were at 39 to 40 us after 75 to 82 minutes, so the whole `.ci/run` time is not known. At that pace each run takes 80 to 90 minutes, and the whole `.ci/run` about 100 minutes. The plan's budget is 40 minutes a run with eight at once (goal 25), and the specification aims at 30 minutes for CI. Looser solver tolerances end in a NaN in the Newton solution, whose cause is not found (doc/notes/mod-dc-timestep-nan.md), so none was relaxed, and mod_dc runs on the schematics because the extracted cells made it 1.48 times slower (doc/notes/mod-dc-extracted.md). Both stand on the pending list.
+and the whole `.ci/run` took 104 minutes. In the `.ci/run` of commit ae2c284 (final OTA, the drawn cells' configurations running beside), started at 15:33, the four corner runs had reached 33 to 37 us of their 41 us after 71 to 72 minutes and the four samples 33 us after 65 minutes, all without a failure, at 16:49. The runs at tt, ss_hot and ss_cold then finished in 81, 78 and 81 minutes (schematic; error_pct_fs 0.0, 0.0 and 0.5556% FS against 1% and 2%, power 3.0188 mW at tt, start-up 0.7995 us at most), and at 16:59, when this was written, ff_cold and the four samples were at 39 to 40 us after 75 to 82 minutes, so the whole `.ci/run` time is not known. ff_cold, run afterwards on the same circuit with one to six ngspice runs on the machine (`signoff sim signoff/beltim.toml mod_dc --corner ff_cold --samples 0`), took 88 minutes and gave 0.0% FS, 3.3487 mW and start-up at 0.7995 us. At that pace each run takes 80 to 90 minutes, and the whole `.ci/run` about 100 minutes. The plan's budget is 40 minutes a run with eight at once (goal 25), and the specification aims at 30 minutes for CI. Looser solver tolerances end in a NaN in the Newton solution, where an iterate runs away from a node held only by its capacitance because the kit's PSP has no voltage limiting (doc/notes/mod-dc-timestep-nan.md), so none was relaxed, and mod_dc runs on the schematics because the extracted cells made it 1.48 times slower (doc/notes/mod-dc-extracted.md). Both stand on the pending list.
 
 ## Running it
 
@@ -119,6 +119,7 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 | `make plots` | the layout pictures in `doc/` |
 | `make sim BENCH=ota_ac CORNER=ss_hot` | one bench at one corner while designing |
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
+| `tools/newton_watch.sh DECK` | ngspice on a deck that signoff wrote (its `run.sp` under `build/signoff/`), counting the Newton iterates that leave the supply range and naming the device of a NaN (doc/notes/mod-dc-timestep-nan.md) |
 | `python3 -m model.k_study --offsets 2 3 3.33 4 5 > doc/k_study.md` | the behavioural model's k study (about 2 minutes on one core), which writes `doc/k_study.md` |
 
 `make run` and `make test` install the Python packages they need. Each run leaves its decks, logs and data under `build/signoff/`.

@@ -35,7 +35,7 @@ Reltol 2e-4 with trtol 20 then lost the timestep on the VCM node at 0.318 us in 
 
 mod_dc therefore keeps the Newton tolerance at reltol 1e-4 and raises trtol from 7 to 20, which lets the step grow only where the truncation error allows it, with KLU and a 2 ns print step, and it writes the raw time points instead of a linearized copy. Its time-out is 180 minutes. The circuit is unchanged. Every run is still far over the 8 minutes that the plan budgeted; the README gives the times of the last runs.
 
-The timestep failure that every looser option brought back was followed to a NaN in the Newton solution (mod-dc-timestep-nan.md). Its source is not found, so the options above stay, and no run with new options was compared against them. A run still takes 71 to 80 minutes with eight at once, against a budget of 40 minutes (goal 25). chgtol 1e-13 halved the Newton iterations of the first 3 us, and device evaluation is 84% of the time, so if the rest of the run behaves like its first 3 us, chgtol alone would bring a run to about 45 minutes with eight at once. That is an estimate from the iteration count, not a measured run. A 10 ns step cap lets the quiet second half of each phase step at 10 ns instead of the 2 ns print step and saves a little more. Both wait for the failure to be mended, and the 25-minute goal needs more than these two options.
+The timestep failure that every looser option brought back was followed to a NaN in the Newton solution, which comes from Newton iterates that run away because the kit's PSP has no voltage limiting (mod-dc-timestep-nan.md). It is not mended, so the options above stay, and no run with new options was compared against them. A run still takes 71 to 80 minutes with eight at once, against a budget of 40 minutes (goal 25). chgtol 1e-13 halved the Newton iterations of the first 3 us, and device evaluation is 84% of the time, so if the rest of the run behaves like its first 3 us, chgtol alone would bring a run to about 45 minutes with eight at once. That is an estimate from the iteration count, not a measured run. A 10 ns step cap lets the quiet second half of each phase step at 10 ns instead of the 2 ns print step and saves a little more. Both wait for the failure to be mended, and the 25-minute goal needs more than these two options.
 
 signoff sim prints nothing until a run has ended. The deck therefore stops its transient at each whole microsecond (`stop when time > N us`), prints `mod_dc at N of 41 us` into its log and resumes, and `make run` follows that log and shows these lines while the run goes on. The pauses leave the solution alone. On the clock generator's deck with the mod_dc options and the tried gap delay, 10 us at ff_cold, they added 37 to 18,046 time points. mod_dc at ff_cold with the tried gap delay of clkgen-gap-kick.md stopped at the same 1.20431 us with and without them.
 
@@ -51,3 +51,9 @@ With the pauses and the present options, the first 5.05 us of mod_dc ran through
 The ss_cold window took 13,754 time points and 70,145 iterations, against 13,504 and 69,117 for the first 5 us in the trtol 20 row of the table above.
 
 Whole runs with the pauses were then started at tt (through `make run`), ss_hot, ss_cold and ff_cold, four at once with three to five other runs on the eight cores. After 49 minutes they had reached 26, 27, 26 and 24 us without a failure and were stopped, so they gave no figures. At that pace a whole run takes about 80 minutes.
+
+The NaN was later traced to Newton iterates that run away from nodes held only by their capacitance, which the kit's PSP does not limit (mod-dc-timestep-nan.md). No circuit change removes them, so no option was relaxed and no run with new options was compared against the present ones. Over the first 5.05 us at ss_hot, the one corner where chgtol 1e-13 ran through, it took 6,783 time points and 38,561 Newton iterations, against 64,090 iterations with the present options (`tools/newton_watch.sh` on the deck that `signoff sim signoff/beltim.toml mod_dc --corner ss_hot --samples 0` writes, stop time shortened, schematic). At tt, ss_cold and ff_cold it stopped.
+
+The ff_cold run that the last CI run had not finished was run with the present options (`signoff sim signoff/beltim.toml mod_dc --corner ff_cold --samples 0`, schematic). It took 88 minutes (5,291 s), 134,894 time points and 692,333 Newton iterations, with one to six ngspice runs on the eight cores, mostly two to four. It gave 0.0% FS, means of 0.4 on both paths, 3.3487 mW, peak states of 0.9122 V (x1) and 0.4751 V (x2) and start-up at 0.7995 us.
+
+The budget of 40 minutes a run with eight at once is not met. On the first 5.05 us, chgtol 1e-13 with the 1 V limiting experiment of mod-dc-timestep-nan.md took 37,047 to 40,531 Newton iterations at the four corners, against 64,090 to 72,999 with the present options, about 44% fewer. That would bring an 80-minute run to about 45 minutes with eight at once, an estimate from the iteration count and not a measured run. It needs the runaways gone first, which takes a PSP with voltage limiting between Newton iterates or a simulator that limits OSDI devices or restarts a rejected step from the last accepted point. With either, chgtol 1e-13 and the 10 ns step cap are the next options to try, each judged by its excursion count, and the 25-minute goal needs more than these two.
