@@ -44,7 +44,7 @@ plots: $(LAYOUTS)
 	$(PYTHON) doc/plots.py
 
 # the 200-clock modulator at one corner, showing the deck's progress lines from its log
-RUN_LOG = build/signoff/beltim.sim.mod_dc/spec/mod_dc/$(CORNER)/run.log
+RUN_LOG = build/signoff/beltim.sim.mod_dc/spec/mod_dc/$(CORNER)/command.log
 run: setup
 	@signoff sim $(CONFIG) mod_dc --corner $(CORNER) --samples 0 & sim=$$!; \
 	tail -n 0 -F --pid=$$sim $(RUN_LOG) 2>/dev/null | grep --line-buffered "^mod_dc at"; \

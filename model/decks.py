@@ -72,8 +72,10 @@ def run(deck, name, folder, minutes=5, progress=None):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     lines = []
+    # stdbuf keeps ngspice's output line by line on the pipe, so that the
+    # progress lines of a long run arrive as they are printed
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as messages, subprocess.Popen(
-        ["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=messages, text=True
+        ["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=messages, text=True
     ) as process:
         timer = threading.Timer(60 * minutes, process.kill)
         timer.start()

@@ -130,7 +130,7 @@ The model (doc/model.md) runs the two-path event equations with finite OTA gain,
 | state_swing | at most 1.2 V | 1.172 | 1.181 | 1.180 | 1.150 |
 | fold_rejection (stretch) | at least 40 dB | 67.10 | 55.89 | 68.95 | 62.92 |
 
-The bench's match analysis gives a 3-sigma OTA offset of 3.50 to 3.57 mV, and with it and the present 31.25 fF unit the SNDR row is missed at every corner (doc/notes/model-sndr.md). The k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`) chose a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. A review of that change found that four OTAs at the current its settling needs would take 5.6 mW, and it waits for a second OTA cell for int2 (doc/design_review.rst, Y1 to Y4). The agreement of model and transistors (model_agreement) has its command, `python3 -m model.mod_dc`, which is not yet in the configuration.
+The bench's match analysis gives a 3-sigma OTA offset of 3.50 to 3.57 mV, and with it and the present 31.25 fF unit the SNDR row is missed at every corner (doc/notes/model-sndr.md). The k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`) chose a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. A review of that change found that four OTAs at the current its settling needs would take 5.6 mW, and it waits for a second OTA cell for int2 (doc/design_review.rst, Y1 to Y4). mod_dc is a command bench, `python3 -m model.mod_dc`, that runs the 200-clock deck and the model's parameter decks at the same corner and sample and prints model_error_pct: 1.219% at tt against the 10% row (model against schematic, `signoff sim` on a copy of the configuration with this bench before it entered it).
 
 ### Decimator
 
@@ -181,4 +181,4 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 
 ## Status
 
-Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn OTA and first-stage pair with their configurations of kind analog, the behavioural model with every effect of the specification, its tone analysis, the k study and its command bench, the sinc3 decimator with its bench, reset test and flow, and four planted faults (cross_dac_crossed and int2_cross_x1_size in circuits, ota_quad_drain in the layout, decim_pairs_swapped in the logic). Not built yet: the sizes that the k study asks for and mod_dc as a command bench in the configuration (its command is built). The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn OTA and first-stage pair with their configurations of kind analog, the behavioural model with every effect of the specification, its tone analysis, the k study and its command bench, the sinc3 decimator with its bench, reset test and flow, and four planted faults (cross_dac_crossed and int2_cross_x1_size in circuits, ota_quad_drain in the layout, decim_pairs_swapped in the logic). Not built yet: the sizes that the k study asks for. The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
