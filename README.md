@@ -94,7 +94,7 @@ The figures below come from the runs named in each table. "Extracted" figures si
 
 ### Drawn cells, extracted
 
-From `signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` in the `.ci/run` of commit ae2c284 on a clean clone, on 2026-12-20. Both ended SIGNOFF PASS, with DRC and LVS passing on both cells and the planted layout fault caught.
+From `signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` in the `.ci/run` of commit 34ebe9f on a clean clone, on 2026-12-20 (the same figures as in the run of commit ae2c284). Both ended SIGNOFF PASS, with DRC and LVS passing on both cells and the planted layout fault caught.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -107,34 +107,37 @@ The extraction adds 636 fF of wiring to the OTA and 7.5 pF to the pair. The firs
 
 ### Modulator and blocks, schematic
 
-From `signoff run signoff/beltim.toml` in the same `.ci/run` of commit ae2c284, schematic, with the final OTA (1 um input pair, 0.2 pF fixed load).
+From `signoff run signoff/beltim.toml` in the same `.ci/run` of commit 34ebe9f, schematic, with the final OTA (1 um input pair, 0.2 pF fixed load). mod_dc is the command bench `python3 -m model.mod_dc`, which runs the 200-clock deck and then the model (model_agreement).
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-| --- | --- | --- | --- | --- | --- |
-| ota_dc_gain | at least 50 dB | 75.38 | 73.03 | 75.56 | 77.15 |
-| ota_phase_margin, worst of four configurations | at least 55 deg | 80.87 | 82.56 | 81.27 | 79.42 |
-| cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.02 | 87.29 | 87.02 | 86.79 |
-| int1_settling to 0.1% of the settled value | at most 80 ns | 46.92 | 66.13 | 51.71 | 35.93 |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | tt, four mismatch samples |
+| --- | --- | --- | --- | --- | --- | --- |
+| ota_dc_gain | at least 50 dB | 75.38 | 73.03 | 75.56 | 77.15 | |
+| ota_phase_margin, worst of four configurations | at least 55 deg | 80.87 | 82.56 | 81.27 | 79.42 | |
+| cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.02 | 87.29 | 87.02 | 86.79 | |
+| int1_settling to 0.1% of the settled value | at most 80 ns | 46.92 | 66.13 | 51.71 | 35.93 | |
+| mod_dc_typical and mod_dc_corners, error of the mean | at most 1% FS at tt, 2% FS | 0.0 | 0.0 | 0.5556 | 0.0 | 0.5556 in each |
+| power | at most 5 mW at tt | 3.0188 | 2.7095 | 2.7015 | 3.3487 | 2.985 to 3.066 |
+| startup | at most 3 us | 0.7995 | 0.6995 | 0.5995 | 0.7995 | 0.7995 to 1.0995 |
+| model_agreement, x1A RMS model against transistors | at most 10% at tt | 1.219 | 3.065 | 2.899 | 3.144 | 1.09 to 20.4 |
+| x1 and x2 peak, differential (printed only) | | 0.869, 0.488 V | 0.800, 0.441 V | 0.806, 0.509 V | 0.912, 0.475 V | at most 0.920, 0.541 V |
 
-ota_offset, a row of the project's own, read 3.33 mV (3 sigma about the mean of 30 fixed-seed samples at tt, limit 4 mV) with the 1 um input pair and the 0.25 pF load, whose size does not enter the DC offset (`signoff sim signoff/beltim.toml ota_offset --corner tt --samples 30`).
-
-The whole modulator's rows (mod_dc) last finished, with the first-cut OTA, in the CI run of commit ada1b59: 0.0% FS at every corner, at most 0.5556% FS over the four mismatch samples, 3.0189 mW at tt and start-up within 0.7995 us. With the final OTA, the first 5 us of mod_dc ran through at all four corners and samples (`signoff sim signoff/beltim.toml mod_dc` with the stop time cut to 5.05 us), and the whole runs of the CI run of ae2c284 had not finished when this was written (see Run time). The blocks' short benches also ran at nine crossed corners outside CI (doc/crossed_corners.md).
+model_agreement is judged at tt without mismatch, as the row says. The model runs without offsets, so in the mismatch samples, whose OTAs carry their own offsets, it reads up to 20.4% from the transistors. ota_offset, a row of the project's own, read 3.33 mV (3 sigma about the mean of 30 fixed-seed samples at tt, limit 4 mV), and the stretch rows comparator_decision (at most 1.672 ns), clock_gap (at least 4.614 ns) and sampling_skew (at most 0.0737 ns) were met in the same run. The blocks' short benches also ran at nine crossed corners outside CI (doc/crossed_corners.md). The datasheet (doc/datasheet.md) has every row of the run, with the output delays of DA and DB.
 
 ### Behavioural model
 
-The model (doc/model.md) runs the two-path event equations with finite OTA gain, incomplete settling and slewing of the first integrator, 3-sigma OTA offsets on both stages, 3-sigma path mismatch, sampling skew and a sampled-noise estimate from kT/C and .noise. Its command bench, `model`, takes every parameter from ngspice runs of the blocks at the same corner, through the signoff header and netlist. From `signoff sim signoff/beltim.toml model --corner CORNER` at each corner (model, on schematic block figures):
+The model (doc/model.md) runs the two-path event equations with finite OTA gain, incomplete settling and slewing of the first integrator, 3-sigma OTA offsets on both stages, 3-sigma path mismatch, sampling skew and a sampled-noise estimate from kT/C and .noise. Its command bench, `model`, takes every parameter from ngspice runs of the blocks at the same corner, through the signoff header and netlist. From the `model` bench in the `.ci/run` of commit 34ebe9f (model, on schematic block figures):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| sndr | at least 64 dB | 63.76 | 63.86 | 63.82 | 63.59 |
+| sndr | at least 64 dB | 63.76 | 63.86 | 63.81 | 63.59 |
 | state_swing | at most 1.2 V | 1.172 | 1.181 | 1.180 | 1.150 |
 | fold_rejection (stretch) | at least 40 dB | 67.10 | 55.89 | 68.95 | 62.92 |
 
-The bench's match analysis gives a 3-sigma OTA offset of 3.50 to 3.57 mV, and with it and the present 31.25 fF unit the SNDR row is missed at every corner (doc/notes/model-sndr.md). The k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`) chose a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. A review of that change found that four OTAs at the current its settling needs would take 5.6 mW, and it waits for a second OTA cell for int2 (doc/design_review.rst, Y1 to Y4). mod_dc is a command bench, `python3 -m model.mod_dc`, that runs the 200-clock deck and the model's parameter decks at the same corner and sample and prints model_error_pct: 1.219% at tt against the 10% row (model against schematic, `signoff sim` on a copy of the configuration with this bench before it entered it).
+The bench's match analysis gives a 3-sigma OTA offset of 3.50 to 3.57 mV, and with it and the present 31.25 fF unit the SNDR row is missed at every corner (doc/notes/model-sndr.md). The k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`) chose a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. A review of that change found that four OTAs at the current its settling needs would take 5.6 mW, and it waits for a second OTA cell for int2 (doc/design_review.rst, Y1 to Y4). mod_dc is a command bench, `python3 -m model.mod_dc`, that runs the 200-clock deck and the model's parameter decks at the same corner and sample and prints model_error_pct: 1.219% at tt against the 10% row in the same run (model against schematic). The planted circuit fault int2_cross_x1_size (doc/model.md), which moves the state_swing row, was caught by the faults check of that run, with cross_dac_crossed and decim_pairs_swapped.
 
 ### Decimator
 
-From `signoff sim signoff/beltim.toml BENCH --corner tt` for decim_bench, decim_reset and decim_flow, run before the decimator was committed, on 2026-12-20. The first two simulate the RTL in Icarus against the model's decimator, and the flow's figures are OpenSTA's on the routed netlist.
+From decim_bench, decim_reset and decim_flow in the `.ci/run` of commit 34ebe9f, which gave the same figures as `signoff sim signoff/beltim.toml BENCH --corner tt` before. The first two simulate the RTL in Icarus against the model's decimator, and the flow's figures are OpenSTA's on the routed netlist.
 
 | row | limit | figure |
 | --- | --- | --- |
@@ -152,13 +155,13 @@ The slow corner is the kit's sg13g2_stdcell_slow_1p08V_125C and the fast one sg1
 
 ### Run time
 
-One mod_dc run covers 200 path clocks after a 1 us supply ramp. In the CI run of commit ada1b59, eight at once on eight cores, the runs took:
+One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's parameter decks (35 to 66 s) and the model. In the `.ci/run` of commit 34ebe9f on a clean clone, eight at once on eight cores while the other benches waited, each run took, from its deck to its last figure:
 
 | run | tt | ss_hot | ss_cold | ff_cold | tt samples 1 to 4 |
 | --- | --- | --- | --- | --- | --- |
-| minutes | 75 | 71 | 76 | 80 | 75, 74, 74, 75 |
+| minutes | 82.6 | 78.1 | 83.4 | 86.4 | 80.1, 77.9, 78.4, 77.9 |
 
-and the whole `.ci/run` took 104 minutes. In the `.ci/run` of commit ae2c284 (final OTA, the drawn cells' configurations running beside), started at 15:33, the four corner runs had reached 33 to 37 us of their 41 us after 71 to 72 minutes and the four samples 33 us after 65 minutes, all without a failure, at 16:49. The runs at tt, ss_hot and ss_cold then finished in 81, 78 and 81 minutes (schematic; error_pct_fs 0.0, 0.0 and 0.5556% FS against 1% and 2%, power 3.0188 mW at tt, start-up 0.7995 us at most), and at 16:59, when this was written, ff_cold and the four samples were at 39 to 40 us after 75 to 82 minutes, so the whole `.ci/run` time is not known. ff_cold, run afterwards on the same circuit with one to six ngspice runs on the machine (`signoff sim signoff/beltim.toml mod_dc --corner ff_cold --samples 0`), took 88 minutes and gave 0.0% FS, 3.3487 mW and start-up at 0.7995 us. At that pace each run takes 80 to 90 minutes, and the whole `.ci/run` about 100 minutes. The plan's budget is 40 minutes a run with eight at once (goal 25), and the specification aims at 30 minutes for CI. Looser solver tolerances end in a NaN in the Newton solution, where an iterate runs away from a node held only by its capacitance because the kit's PSP has no voltage limiting (doc/notes/mod-dc-timestep-nan.md), so none was relaxed, and mod_dc runs on the schematics because the extracted cells made it 1.48 times slower (doc/notes/mod-dc-extracted.md). Both stand on the pending list.
+The whole `.ci/run` took 5990 s (99.8 minutes) of the 120 allowed, of which the spec check of signoff/beltim.toml took 91 minutes and its faults check 6.6 minutes. The plan's budget is 40 minutes a run with eight at once (goal 25), and the specification aims at 30 minutes for CI, so both are missed. Looser solver tolerances end in a NaN in the Newton solution: an iterate runs away from a node held only by its capacitance, because the kit's PSP has no voltage limiting between Newton iterates and ngspice restarts a rejected step from its last iterate (doc/notes/mod-dc-timestep-nan.md). With a limiter of 1 V per iterate loaded into ngspice for a trial, chgtol 1e-13 cut the Newton iterations of the first 5 us by about 44%, which would bring a run near 45 minutes; that needs a PSP build with limiting or a simulator that restarts from the last accepted point, so no tolerance was relaxed. mod_dc runs on the schematics, because the extracted cells made it 1.48 times slower (doc/notes/mod-dc-extracted.md). Both stand on the pending list.
 
 ## Running it
 
@@ -169,7 +172,8 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 | `make run` | the 200-clock modulator at typical, with a line for each simulated microsecond and then its figures (over an hour on one core; see the run times above) |
 | `make layout` | the drawn cells' GDS and their LVS schematics, in `build/` |
 | `make test` | the layouts, the pytest cases, then `signoff run` on `signoff/beltim.toml` with `signoff/ota.toml` and `signoff/int1_pair.toml` beside it, whose logs follow; the last three lines are the verdicts. This is what CI runs (`.ci/run`) |
-| `make plots` | the layout pictures in `doc/` |
+| `make plots` | the layout pictures and the datasheet's curves in `doc/`, the circuit curves from the runs that `make test` leaves in `build/signoff/` |
+| `python3 doc/characteristics.py --run "WORDS"` | rewrites the characteristics table of doc/datasheet.md from the values.csv of the last `signoff run` of each configuration |
 | `make sim BENCH=ota_ac CORNER=ss_hot` | one bench at one corner while designing |
 | `make decim-bench`, `make decim-reset`, `make decim-flow` | the decimator's bench, reset test and flow, each through `signoff sim` at tt |
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
@@ -181,4 +185,4 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 
 ## Status
 
-Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn OTA and first-stage pair with their configurations of kind analog, the behavioural model with every effect of the specification, its tone analysis, the k study and its command bench, the sinc3 decimator with its bench, reset test and flow, and four planted faults (cross_dac_crossed and int2_cross_x1_size in circuits, ota_quad_drain in the layout, decim_pairs_swapped in the logic). Not built yet: the sizes that the k study asks for. The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn OTA and first-stage pair with their configurations of kind analog, the behavioural model with every effect of the specification, its tone analysis, the k study and its command bench, the sinc3 decimator with its bench, reset test and flow, and four planted faults (cross_dac_crossed and int2_cross_x1_size in circuits, ota_quad_drain in the layout, decim_pairs_swapped in the logic). Not built yet: the sizes that the k study asks for. The datasheet is doc/datasheet.md. The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
