@@ -13,7 +13,7 @@ WORK = Path("build/flow/decimator")
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORES = "2"
 
-# the stock platform's libraries, one session for each
+# the stock platform's libraries, one OpenSTA run for each
 CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
