@@ -3,6 +3,7 @@ branch_sign: sign and size of the charge packet of every integrator branch
 .include ../spice/tgate.spice
 .include ../spice/dacsel.spice
 .include ../spice/ota.spice
+.include ../spice/ota2.spice
 .include ../spice/bias.spice
 .include ../spice/int1_pair.spice
 .include ../spice/int2.spice

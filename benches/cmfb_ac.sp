@@ -1,6 +1,7 @@
 cmfb_ac common-mode loop gain of the ota in its four integrator configurations
 .include ../spice/tgate.spice
 .include ../spice/ota.spice
+.include ../spice/ota2.spice
 .include ../spice/bias.spice
 .include ../spice/comparator.spice
 
@@ -110,7 +111,7 @@ lservo2 servo2 g2 1e15
 * 3: int2 integrating, comparator as load
 vinj3 g3 s3 dc 0 ac 0
 iinj3 0 s3 dc 0 ac 0
-xota3 i3p i3n o3p o3n s3 g3 vcm vbn vbnc vbpc vbp intph1 intph1b intph2 intph2b vdda 0 ota
+xota3 i3p i3n o3p o3n s3 g3 vcm vbn vbnc vbpc vbp intph1 intph1b intph2 intph2b vdda 0 ota2
 xcf3p o3n i3p cap_cmim w=18.2u l=18.2u
 xcf3n o3p i3n cap_cmim w=18.2u l=18.2u
 * switched input network
@@ -145,7 +146,7 @@ lservo3 servo3 g3 1e15
 * 4: int2 holding, comparator and the two resonator capacitors of int1 as load
 vinj4 g4 s4 dc 0 ac 0
 iinj4 0 s4 dc 0 ac 0
-xota4 i4p i4n o4p o4n s4 g4 vcm vbn vbnc vbpc vbp holdph1 holdph1b holdph2 holdph2b vdda 0 ota
+xota4 i4p i4n o4p o4n s4 g4 vcm vbn vbnc vbpc vbp holdph1 holdph1b holdph2 holdph2b vdda 0 ota2
 xcf4p o4n i4p cap_cmim w=18.2u l=18.2u
 xcf4n o4p i4n cap_cmim w=18.2u l=18.2u
 xcomp4 o4p o4n clk q4 qb4 vdda 0 comparator

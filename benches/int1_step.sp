@@ -3,6 +3,7 @@ int1_step: first integrator settling after a 0.5 V input step, loaded by both se
 .include ../spice/tgate.spice
 .include ../spice/dacsel.spice
 .include ../spice/ota.spice
+.include ../spice/ota2.spice
 .include ../spice/bias.spice
 .include ../spice/clkgen.spice
 .include ../spice/int1_pair.spice

@@ -3,6 +3,7 @@ mod_dc: whole modulator at 0.4 FS DC from a VDDA ramp, 200 path clocks
 .include ../spice/tgate.spice
 .include ../spice/dacsel.spice
 .include ../spice/ota.spice
+.include ../spice/ota2.spice
 .include ../spice/bias.spice
 .include ../spice/comparator.spice
 .include ../spice/clkgen.spice

@@ -1,6 +1,7 @@
 ota_ac differential loop gain of the ota in its four integrator configurations
 .include ../spice/tgate.spice
 .include ../spice/ota.spice
+.include ../spice/ota2.spice
 .include ../spice/bias.spice
 .include ../spice/comparator.spice
 
@@ -116,7 +117,7 @@ vinjp3 b3p a3p dc 0 ac 0
 vinjn3 b3n a3n dc 0 ac 0 180
 iinjp3 0 a3p dc 0 ac 0
 iinjn3 0 a3n dc 0 ac 0 180
-xota3 b3p b3n o3p o3n cm3 cm3 vcm vbn vbnc vbpc vbp intph1 intph1b intph2 intph2b vdda 0 ota
+xota3 b3p b3n o3p o3n cm3 cm3 vcm vbn vbnc vbpc vbp intph1 intph1b intph2 intph2b vdda 0 ota2
 xcf3p o3n a3p cap_cmim w=18.2u l=18.2u
 xcf3n o3p a3n cap_cmim w=18.2u l=18.2u
 * switched input network
@@ -153,7 +154,7 @@ vinjp4 b4p a4p dc 0 ac 0
 vinjn4 b4n a4n dc 0 ac 0 180
 iinjp4 0 a4p dc 0 ac 0
 iinjn4 0 a4n dc 0 ac 0 180
-xota4 b4p b4n o4p o4n cm4 cm4 vcm vbn vbnc vbpc vbp holdph1 holdph1b holdph2 holdph2b vdda 0 ota
+xota4 b4p b4n o4p o4n cm4 cm4 vcm vbn vbnc vbpc vbp holdph1 holdph1b holdph2 holdph2b vdda 0 ota2
 xcf4p o4n a4p cap_cmim w=18.2u l=18.2u
 xcf4n o4p a4n cap_cmim w=18.2u l=18.2u
 xcomp4 o4p o4n clk q4 qb4 vdda 0 comparator

@@ -4,9 +4,9 @@
 * holds in ps, integrates in pi
 xota vgn vgp outp outn cmfb cmfb vcm vbn vbnc vbpc vbp ps psb pi pib vdda vssa ota
 
-* 2 pF integrating capacitors, 36.5 um square with the fringe, on the 5 nm grid
-xcfp vgp outp cap_cmim w=36.46u l=36.46u
-xcfn vgn outn cap_cmim w=36.46u l=36.46u
+* 4 pF integrating capacitors, 64 units of the 62.5 fF unit (doc/k_study.md), 51.6 um square with the fringe, on the 5 nm grid
+xcfp vgp outp cap_cmim w=51.57u l=51.57u
+xcfn vgn outn cap_cmim w=51.57u l=51.57u
 
 * top plates of every input capacitor, reset while holding, summed while integrating
 * 4 um into the virtual ground: 0.8 kohm against 1.45 pF adds 1.2 ns to an 8 ns settling time constant
@@ -16,39 +16,39 @@ xssump topp vgp pie pieb vdda vssa tgate wn=4u wp=8u
 xsresetn topn vcm pse pseb vdda vssa tgate wn=2u wp=4u
 xssumn topn vgn pie pieb vdda vssa tgate wn=4u wp=8u
 
-* own input and own dac, 16 units of 31.25 fF
-xcsp1 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp2 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp3 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp4 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp5 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp6 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp7 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp8 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp9 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp10 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp11 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp12 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp13 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp14 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp15 topp samplep cap_cmim w=4.51u l=4.51u
-xcsp16 topp samplep cap_cmim w=4.51u l=4.51u
-xcsn1 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn2 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn3 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn4 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn5 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn6 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn7 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn8 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn9 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn10 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn11 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn12 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn13 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn14 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn15 topn samplen cap_cmim w=4.51u l=4.51u
-xcsn16 topn samplen cap_cmim w=4.51u l=4.51u
+* own input and own dac, 16 units of 62.5 fF, the unit that the k study chose for path matching (doc/k_study.md)
+xcsp1 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp2 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp3 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp4 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp5 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp6 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp7 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp8 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp9 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp10 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp11 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp12 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp13 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp14 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp15 topp samplep cap_cmim w=6.4u l=6.4u
+xcsp16 topp samplep cap_cmim w=6.4u l=6.4u
+xcsn1 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn2 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn3 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn4 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn5 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn6 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn7 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn8 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn9 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn10 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn11 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn12 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn13 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn14 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn15 topn samplen cap_cmim w=6.4u l=6.4u
+xcsn16 topn samplen cap_cmim w=6.4u l=6.4u
 
 * 2 um input and reference switches: with the 1 kohm source and the reset switch the input plate
 * tracks with 2 ns, and a reference with 1.2 ns, both far inside 95 ns
@@ -61,72 +61,72 @@ xsrefpn samplen vrefp seln selnb vdda vssa tgate wn=2u wp=4u
 xdac pi d db selp selpb seln selnb vdda vssa dacsel
 
 * cross input, 15 units, crossed
-xcip1 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip2 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip3 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip4 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip5 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip6 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip7 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip8 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip9 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip10 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip11 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip12 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip13 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip14 topp crossinp cap_cmim w=4.51u l=4.51u
-xcip15 topp crossinp cap_cmim w=4.51u l=4.51u
-xcin1 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin2 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin3 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin4 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin5 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin6 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin7 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin8 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin9 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin10 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin11 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin12 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin13 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin14 topn crossinn cap_cmim w=4.51u l=4.51u
-xcin15 topn crossinn cap_cmim w=4.51u l=4.51u
+xcip1 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip2 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip3 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip4 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip5 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip6 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip7 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip8 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip9 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip10 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip11 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip12 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip13 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip14 topp crossinp cap_cmim w=6.4u l=6.4u
+xcip15 topp crossinp cap_cmim w=6.4u l=6.4u
+xcin1 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin2 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin3 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin4 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin5 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin6 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin7 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin8 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin9 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin10 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin11 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin12 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin13 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin14 topn crossinn cap_cmim w=6.4u l=6.4u
+xcin15 topn crossinn cap_cmim w=6.4u l=6.4u
 xscip crossinp inn pi pib vdda vssa tgate wn=2u wp=4u
 xscin crossinn inp pi pib vdda vssa tgate wn=2u wp=4u
 xscresetp crossinp vcm ps psb vdda vssa tgate wn=2u wp=4u
 xscresetn crossinn vcm ps psb vdda vssa tgate wn=2u wp=4u
 
 * cross dac, 15 units, straight, with the reference selection of the own dac
-xcdp1 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp2 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp3 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp4 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp5 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp6 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp7 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp8 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp9 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp10 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp11 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp12 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp13 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp14 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdp15 topp crossdacp cap_cmim w=4.51u l=4.51u
-xcdn1 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn2 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn3 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn4 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn5 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn6 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn7 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn8 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn9 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn10 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn11 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn12 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn13 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn14 topn crossdacn cap_cmim w=4.51u l=4.51u
-xcdn15 topn crossdacn cap_cmim w=4.51u l=4.51u
+xcdp1 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp2 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp3 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp4 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp5 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp6 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp7 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp8 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp9 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp10 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp11 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp12 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp13 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp14 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdp15 topp crossdacp cap_cmim w=6.4u l=6.4u
+xcdn1 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn2 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn3 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn4 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn5 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn6 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn7 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn8 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn9 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn10 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn11 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn12 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn13 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn14 topn crossdacn cap_cmim w=6.4u l=6.4u
+xcdn15 topn crossdacn cap_cmim w=6.4u l=6.4u
 xsdresetp crossdacp vcm ps psb vdda vssa tgate wn=2u wp=4u
 xsdresetn crossdacn vcm ps psb vdda vssa tgate wn=2u wp=4u
 xsdrefpp crossdacp vrefp crossselp crossselpb vdda vssa tgate wn=2u wp=4u
@@ -136,11 +136,11 @@ xsdrefpn crossdacn vrefp crossseln crossselnb vdda vssa tgate wn=2u wp=4u
 xcrossdac pi dx dxb crossselp crossselpb crossseln crossselnb vdda vssa dacsel
 
 * resonator, own copy crossed and cross copy straight
-* 6.0 fF and 5.6 fF are g and k g of Cf1, above the 1.14 um minimum mim width
-xcrp topp resonatorp cap_cmim w=1.945u l=1.945u
-xcrn topn resonatorn cap_cmim w=1.945u l=1.945u
-xcrxp topp crossresonatorp cap_cmim w=1.885u l=1.885u
-xcrxn topn crossresonatorn cap_cmim w=1.885u l=1.885u
+* 12.0 fF and 11.25 fF are g and k g of Cf1, above the 1.14 um minimum mim width
+xcrp topp resonatorp cap_cmim w=2.775u l=2.775u
+xcrn topn resonatorn cap_cmim w=2.775u l=2.775u
+xcrxp topp crossresonatorp cap_cmim w=2.685u l=2.685u
+xcrxn topn crossresonatorn cap_cmim w=2.685u l=2.685u
 
 * 0.5 um switches: a few fF settle in picoseconds
 xsrp resonatorp x2n ps psb vdda vssa tgate wn=0.5u wp=1u

@@ -2,7 +2,7 @@
 + ps psb pse pseb pi pib pie pieb vbn vbnc vbpc vbp vdda vssa
 
 * holds in ps, integrates in pi
-xota vgn vgp x2p x2n cmfb cmfb vcm vbn vbnc vbpc vbp ps psb pi pib vdda vssa ota
+xota vgn vgp x2p x2n cmfb cmfb vcm vbn vbnc vbpc vbp ps psb pi pib vdda vssa ota2
 
 * 0.5 pF integrating capacitors
 xcfp vgp x2p cap_cmim w=18.204u l=18.204u
