@@ -26,23 +26,37 @@ class Parameters:
 
     first: FirstStage
     second: SecondStage
-    gain: float = np.inf
+    gain1: float = np.inf
     tau: float = 0.0
     slew: float = np.inf
     window: float = np.inf
     noise: float = 0.0
     skew: float = 0.0
-    offset: float = 0.0
+    offset1: float = 0.0
+    gain2: float = np.inf
+    offset2: float = 0.0
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
+def log_shares(cell, parts):
+    largest = sorted(parts.items(), key=lambda item: -abs(item[1]))[:4]
+    log(f"largest {cell} offset shares, mV at one sigma: " + ", ".join(f"{name} {value * 1e3:+.3f}" for name, value in largest))
+
+
 def measure(folder, header, netlist, temperature, root=ROOT):
-    """Every block figure of the model at the corner of header, from its own ngspice runs."""
+    """Every block figure of the model at the corner of header, from its own ngspice runs.
+
+    int1 takes the figures of ota and int2 those of ota2, each measured in
+    its own integrator.
+    """
     folder = Path(folder)
     netlist_text = Path(netlist).read_text()
+    coefficients = decks.mismatch_coefficients(header)
+    first_shifts = decks.perturbations(decks.ota_devices(netlist_text, "ota"), coefficients)
+    second_shifts = decks.perturbations(decks.ota_devices(netlist_text, "ota2"), coefficients)
     first_capacitors = capacitors((root / "spice/int1_pair.spice").read_text(), "int1_path")
     second_capacitors = capacitors((root / "spice/int2.spice").read_text(), "int2")
     started = time.monotonic()
@@ -61,22 +75,28 @@ def measure(folder, header, netlist, temperature, root=ROOT):
     decks.run(decks.clock_deck(title("clock phases"), (root / "benches/clk_phases.sp").read_text()), "clock", folder)
     skew, window = decks.clock_figures(decks.read_table(str(folder / "clk_phases.txt")))
 
-    shifts = decks.perturbations(decks.ota_devices(netlist_text), decks.mismatch_coefficients(header))
-    offset, parts = decks.three_sigma_offset(decks.run(decks.match_deck(title("ota offset match"), first_capacitors, shifts), "match", folder), shifts)
-    largest = sorted(parts.items(), key=lambda item: -abs(item[1]))[:4]
-    log("largest offset shares, mV at one sigma: " + ", ".join(f"{name} {value * 1e3:+.3f}" for name, value in largest))
+    found = decks.run(decks.match_deck(title("ota offset match"), first_capacitors, first_shifts), "match", folder)
+    offset1, parts = decks.three_sigma_offset(found, first_shifts)
+    log_shares("ota", parts)
+
+    found = decks.run(decks.second_stage_deck(title("second integrator, ota2 gain and offset match"), second_capacitors, second_shifts), "match2", folder)
+    gain2 = decks.dc_gain(found, "match2")
+    offset2, parts = decks.three_sigma_offset(found, second_shifts, "match2")
+    log_shares("ota2", parts)
 
     kt_c = decks.kt_c_variance(first, temperature)
     parameters = Parameters(
         first=first,
         second=second,
-        gain=amplifier["gain"],
+        gain1=amplifier["gain"],
         tau=amplifier["tau"],
         slew=amplifier["slew"],
         window=window,
         noise=float(np.sqrt(kt_c + amplifier["noise_v2"])),
         skew=skew,
-        offset=offset,
+        offset1=offset1,
+        gain2=gain2,
+        offset2=offset2,
     )
     figures = {
         "k": first.cross_dac / first.sample,
@@ -88,7 +108,9 @@ def measure(folder, header, netlist, temperature, root=ROOT):
         "slew_v_per_us": amplifier["slew"] * 1e-6,
         "window_ns": window * 1e9,
         "skew_ps": skew * 1e12,
-        "offset_3sigma_mv": offset * 1e3,
+        "offset_3sigma_mv": offset1 * 1e3,
+        "ota2_gain_db": 20 * np.log10(gain2),
+        "offset2_3sigma_mv": offset2 * 1e3,
         "noise_uv": parameters.noise * 1e6,
         "noise_factor": (kt_c + amplifier["noise_v2"]) / kt_c,
         "parameter_seconds": time.monotonic() - started,
@@ -97,17 +119,21 @@ def measure(folder, header, netlist, temperature, root=ROOT):
 
 
 def nominal_paths(parameters, offset_sign=1.0, stage_sign=1.0):
-    """Paths A and B of the measured loop, with opposite offsets on the two paths."""
-    offset = offset_sign * parameters.offset
-    first_amplifier = Amplifier(parameters.gain, parameters.tau, parameters.slew, parameters.window)
-    second_amplifier = Amplifier(parameters.gain)
+    """Paths A and B of the measured loop, with opposite offsets on the two paths.
+
+    stage_sign gives int2's offset the sign of its path's int1 offset or the other one.
+    """
+    offset1 = offset_sign * parameters.offset1
+    offset2 = offset_sign * stage_sign * parameters.offset2
+    first_amplifier = Amplifier(parameters.gain1, parameters.tau, parameters.slew, parameters.window)
+    second_amplifier = Amplifier(parameters.gain2)
 
     def path(sign):
         return loop.Path(
             parameters.first,
             parameters.second,
-            sign * offset,
-            sign * stage_sign * offset,
+            sign * offset1,
+            sign * offset2,
             first_amplifier,
             second_amplifier,
             parameters.noise,

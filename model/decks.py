@@ -180,23 +180,27 @@ def integrator(title_header_netlist, first_capacitors):
             lines.append(f"xw{node}{side} {node}{side} 0 cparasitic c=2f")
         lines.append(f"xwout{side} out{side} 0 cparasitic c=10f")
 
-    lines.append("""
-* bench-only dc paths, open above 10 Hz: unity feedback across each Cf1 and a servo
-* for the switched-capacitor common-mode feedback, which holds no dc level of its own
-ldcp outp vgp 1e15
-ldcn outn vgn 1e15
-bservo servo 0 v = v(vbn) + 0.5*tanh(200*((v(outp)+v(outn))/2 - v(vcm)))
-lservo servo cm 1e15
-
-* charge on the two Cf1 over Cf1, which is what the opening summing switch leaves on x1
+    lines.append(dc_loop("outp", "outn"))
+    lines.append("""* charge on the two Cf1 over Cf1, which is what the opening summing switch leaves on x1
 bheld held 0 v = (v(outp) - v(vgp)) - (v(outn) - v(vgn))
-.nodeset v(outp)=1.5 v(outn)=1.5 v(vgp)=1.5 v(vgn)=1.5 v(topp)=1.5 v(topn)=1.5 v(cm)=1.1
 .nodeset v(samplep)=1.5 v(samplen)=1.5 v(crossinp)=1.5 v(crossinn)=1.5 v(crossdacp)=1.5 v(crossdacn)=1.5
+""")
+    return "\n".join(lines)
+
+
+def dc_loop(outp, outn):
+    return f"""
+* bench-only dc paths, open above 10 Hz: unity feedback across each integrating capacitor
+* and a servo for the switched-capacitor common-mode feedback, which holds no dc level of its own
+ldcp {outp} vgp 1e15
+ldcn {outn} vgn 1e15
+bservo servo 0 v = v(vbn) + 0.5*tanh(200*((v({outp})+v({outn}))/2 - v(vcm)))
+lservo servo cm 1e15
+.nodeset v({outp})=1.5 v({outn})=1.5 v(vgp)=1.5 v(vgn)=1.5 v(topp)=1.5 v(topn)=1.5 v(cm)=1.1
 * a starting guess for the bias lines, without which the operating point at ss_cold
 * falls back to a transient one and leaves the integrator away from its dc state
 .nodeset v(ibias)=1.07 v(vbn)=1.08 v(vbnc)=1.4 v(vbpc)=1.48 v(vbp)=1.78
-""")
-    return "\n".join(lines)
+"""
 
 
 def amplifier_deck(title_header_netlist, first_capacitors):
@@ -329,8 +333,8 @@ def kind_name_missing(found, kind, name):
     return (kind, name) not in found or not found[(kind, name)] > 0
 
 
-def ota_devices(netlist_text):
-    """(instance, nmos or pmos, w, l, m) of every transistor of the ota that carries dc current.
+def ota_devices(netlist_text, cell):
+    """(instance, nmos or pmos, w, l, m) of every transistor of subcircuit cell that carries dc current.
 
     The common-mode feedback switches, gated by the phases, carry none, so
     their mismatch moves no offset.
@@ -338,14 +342,14 @@ def ota_devices(netlist_text):
     phases = {"ph1", "ph1b", "ph2", "ph2b"}
     devices = []
     for model in ("sg13_hv_nmos", "sg13_hv_pmos"):
-        for instance, nodes, values in instances(netlist_text, "ota", model):
+        for instance, nodes, values in instances(netlist_text, cell, model):
             if len(nodes) != 4:
-                raise SimulationError(f"ota: {instance} has {len(nodes)} terminals")
+                raise SimulationError(f"{cell}: {instance} has {len(nodes)} terminals")
             if nodes[1] in phases:
                 continue
             devices.append((instance, model.split("_")[-1], number(values["w"]), number(values["l"]), number(values.get("m", "1"))))
     if not devices:
-        raise SimulationError("ota: no sg13_hv transistor")
+        raise SimulationError(f"{cell}: no sg13_hv transistor")
     return devices
 
 
@@ -370,30 +374,81 @@ def perturbations(devices, coefficients):
     return result
 
 
-def match_deck(title_header_netlist, first_capacitors, shifts):
-    """One operating point of the integrator bench a mismatch parameter.
-
-    The bench's dc feedback holds the ota in unity gain, so vgn - vgp is its
-    input-referred offset, as in the offset bench.
-    """
-    lines = [integrator(title_header_netlist, first_capacitors), ".control", "op", "let offset_base = v(vgn) - v(vgp)", "print offset_base"]
+def match_lines(shifts):
+    """One operating point a mismatch parameter, with vgn - vgp as the ota's input-referred offset."""
+    lines = ["op", "let offset_base = v(vgn) - v(vgp)", "print offset_base"]
     for index, (_, device, parameter, shifted, base) in enumerate(shifts):
         lines.append(f"alter {device}[{parameter}] = {shifted:.9g}")
         lines.append("op")
         lines.append(f"let offset_{index} = v(vgn) - v(vgp)")
         lines.append(f"print offset_{index}")
         lines.append(f"alter {device}[{parameter}] = {base:.9g}")
+    return lines
+
+
+def match_deck(title_header_netlist, first_capacitors, shifts):
+    """The first integrator bench a mismatch parameter of ota.
+
+    The bench's dc feedback holds the ota in unity gain, so vgn - vgp is its
+    input-referred offset, as in the offset bench.
+    """
+    lines = [integrator(title_header_netlist, first_capacitors), ".control"]
+    lines += match_lines(shifts)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def three_sigma_offset(found, shifts):
+def three_sigma_offset(found, shifts, deck="match"):
     """3-sigma input offset in V and the share of each parameter, from one-sigma shifts."""
     names = ["offset_base"] + [f"offset_{index}" for index in range(len(shifts))]
-    values = require(found, names, "match")
+    values = require(found, names, deck)
     base = values["offset_base"]
     parts = {shifts[index][0]: values[f"offset_{index}"] - base for index in range(len(shifts))}
     return 3.0 * float(np.sqrt(sum(part**2 for part in parts.values()))), parts
+
+
+# second integrator: dc gain and offset of ota2
+
+
+def second_integrator(title_header_netlist, second_capacitors):
+    """int2 of one path held in its integrating phase, with its own capacitors and ota2."""
+    lines = [preamble(*title_header_netlist), SUPPLIES]
+    lines.append("xota vgn vgp x2p x2n cm cm vcm vbn vbnc vbpc vbp ph1 ph1b ph2 ph2b vdda 0 ota2")
+    for instance, nodes, w, l in second_capacitors:
+        first, second = sorted(nodes)
+        lines.append(f"{instance} {first} {second} cap_cmim w={w:.6g} l={l:.6g}")
+
+    lines.append("* summing switches and input plates held on, plates at vcm through 10 ohm")
+    for side, phase in (("p", 0), ("n", 180)):
+        lines.append(f"xssum{side} top{side} vg{side} vdda 0 vdda 0 tgate wn=2u wp=4u")
+        for branch in ("own", "dac", "cross", "crossdac"):
+            ac = f" ac 1 {phase}" if branch == "own" else ""
+            lines.append(f"v{branch}{side} {branch}src{side} 0 {VCM}{ac}")
+            lines.append(f"r{branch}{side} {branch}src{side} {branch}drive{side} 10")
+            lines.append(f"xs{branch}{side} {branch}{side} {branch}drive{side} vdda 0 vdda 0 tgate wn=2u wp=4u")
+        for node in ("vg", "top", "own", "dac", "cross", "crossdac"):
+            lines.append(f"xw{node}{side} {node}{side} 0 cparasitic c=2f")
+        lines.append(f"xwx2{side} x2{side} 0 cparasitic c=10f")
+
+    lines.append(dc_loop("x2p", "x2n"))
+    lines.append(".nodeset v(ownp)=1.5 v(ownn)=1.5 v(dacp)=1.5 v(dacn)=1.5 v(crossp)=1.5 v(crossn)=1.5\n")
+    return "\n".join(lines)
+
+
+def second_stage_deck(title_header_netlist, second_capacitors, shifts):
+    """ota2's dc gain at 10 Hz, then the second integrator bench a mismatch parameter of ota2."""
+    lines = [second_integrator(title_header_netlist, second_capacitors), ".control"]
+    lines += ["ac lin 1 10 10", "let gain_vv = mag((v(x2p) - v(x2n)) / (v(vgn) - v(vgp)))", "print gain_vv"]
+    lines += match_lines(shifts)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def dc_gain(found, deck):
+    gain = require(found, ["gain_vv"], deck)["gain_vv"]
+    if gain <= 1:
+        raise SimulationError(f"{deck}: gain {gain:g} V/V")
+    return gain
 
 
 def environment():

@@ -2,13 +2,14 @@ import argparse
 import re
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from model import decks
 from model.agreement import model_error_pct, rms
-from model.bench import Parameters, log, measure, nominal_paths
+from model.bench import log, measure, nominal_paths
 from model.decks import MeasureError, SimulationError, column, read_table
 from model.loop import run_paths
 from model.netlist import NetlistError, logical_lines
@@ -62,7 +63,7 @@ def transistor_x1(table, rises, clocks):
 
 def model_x1(parameters, clocks):
     """x1A of the model after each of its updates, zero offsets, the same dc input."""
-    path_a, path_b = nominal_paths(Parameters(**{**parameters.__dict__, "offset": 0.0}))
+    path_a, path_b = nominal_paths(replace(parameters, offset1=0.0, offset2=0.0))
     run = run_paths(path_a, path_b, np.full(2 * clocks + 1, INPUT), keep_states=True)
     return run.x1_a
 

@@ -5,7 +5,7 @@ import pytest
 
 from model import decks
 from model.agreement import model_error_pct
-from model.bench import worst
+from model.bench import Parameters, measure, nominal_paths, worst
 from model.decks import MeasureError, SimulationError
 from model.netlist import NetlistError, capacitors, first_stage, geometries, number, second_stage
 
@@ -137,8 +137,8 @@ def test_kt_c_of_the_first_stage():
     total = 1e-15 * (first.sample + first.cross_input + first.cross_dac + first.resonator + first.cross_resonator)
     expected = 2 * 1.380649e-23 * 300.15 * total / (first.feedback * 1e-15) ** 2
     assert decks.kt_c_variance(first, 27.0) == pytest.approx(expected, rel=1e-12)
-    # about 55 uV rms on x1 at 27 C for 1.45 pF into 2 pF
-    assert np.sqrt(decks.kt_c_variance(first, 27.0)) == pytest.approx(55e-6, rel=0.05)
+    # about 39 uV rms on x1 at 27 C for 2.9 pF into 4 pF
+    assert np.sqrt(decks.kt_c_variance(first, 27.0)) == pytest.approx(39e-6, rel=0.05)
 
 
 def test_three_sigma_offset_adds_the_shares_in_quadrature():
@@ -177,11 +177,95 @@ def test_perturbations_scale_with_the_gate_area():
     assert values["xinp_l"] == pytest.approx(1.003e-6)
 
 
-def test_the_ota_devices_leave_out_the_switches():
-    devices = decks.ota_devices((ROOT / "spice/ota.spice").read_text())
+@pytest.mark.parametrize("cell", ["ota", "ota2"])
+def test_the_ota_devices_leave_out_the_switches(cell):
+    devices = decks.ota_devices((ROOT / f"spice/{cell}.spice").read_text(), cell)
     names = {device[0] for device in devices}
     assert {"xinp", "xinn", "xtail", "xcmp"} <= names
     assert not any(name.startswith(("xhold", "xint")) for name in names)
+
+
+@pytest.mark.parametrize("cell, width, length", [("ota", 100e-6, 1e-6), ("ota2", 200e-6, 2e-6)])
+def test_each_ota_is_read_from_its_own_subcircuit(cell, width, length):
+    devices = {device[0]: device for device in decks.ota_devices((CASES / "two_otas.spice").read_text(), cell)}
+    assert set(devices) == {"xinp", "xinn", "xtail", "xsrcp"}
+    assert devices["xinp"][1:4] == ("nmos", pytest.approx(width), pytest.approx(length))
+    assert devices["xsrcp"][1] == "pmos"
+
+
+def test_a_netlist_without_ota2_fails():
+    text = (ROOT / "spice/ota.spice").read_text()
+    with pytest.raises(NetlistError, match="ota2"):
+        decks.ota_devices(text, "ota2")
+
+
+def test_the_model_bench_fails_on_a_netlist_without_ota2(tmp_path, monkeypatch):
+    folder = tmp_path / "models"
+    folder.mkdir()
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {folder}/cornerMOShv.lib mos_tt\n")
+    lines = [f".param sg13g2_hv_{kind}_{name}_mm = 0.005" for kind in ("nmos", "pmos") for name in ("delvto", "factuo", "dl", "dw")]
+    (folder / "sg13g2_moshv_mismatch.lib").write_text("\n".join(lines) + "\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "spice/ota.spice").read_text())
+
+    def no_simulation(*arguments, **options):
+        raise AssertionError("a deck was run")
+
+    monkeypatch.setattr(decks, "run", no_simulation)
+    with pytest.raises(NetlistError, match="ota2"):
+        measure(tmp_path, header, netlist, 27.0)
+
+
+def test_the_second_stage_deck_holds_ota2_in_int2():
+    second = capacitors((ROOT / "spice/int2.spice").read_text(), "int2")
+    shifts = decks.perturbations([("xinp", "nmos", 100e-6, 1e-6, 1.0)], {("nmos", "delvto"): 0.007, ("nmos", "factuo"): 0.005, ("nmos", "dl"): 3e-9})
+    text = decks.second_stage_deck(("model int2", "header.spice", "cells.spice"), second, shifts)
+    lines = text.splitlines()
+    assert lines[0] == "model int2"
+    assert next(line for line in lines if line.startswith("xota ")).split()[-1] == "ota2"
+    assert "xcfp vgp x2p cap_cmim w=1.8204e-05 l=1.8204e-05" in lines
+    assert {"ldcp x2p vgp 1e15", "ldcn x2n vgn 1e15"} <= set(lines)
+    assert "let gain_vv = mag((v(x2p) - v(x2n)) / (v(vgn) - v(vgp)))" in lines
+    assert "alter @n.xota.xinp.nsg13_hv_nmos[delvto] = 0.0007" in lines
+    assert lines.index("print gain_vv") < lines.index("print offset_base") < lines.index("print offset_2")
+
+
+@pytest.mark.parametrize("found", [{}, {"gain_vv": 0.8}, {"gain_vv": np.nan}])
+def test_a_missing_or_garbled_ota2_gain_fails(found):
+    with pytest.raises(SimulationError):
+        decks.dc_gain(found, "match2")
+    assert decks.dc_gain({"gain_vv": 3000.0}, "match2") == 3000.0
+
+
+def parameters(offset1, offset2, gain1=1000.0, gain2=3000.0):
+    first, second = stages()
+    return Parameters(first, second, gain1=gain1, offset1=offset1, gain2=gain2, offset2=offset2)
+
+
+@pytest.mark.parametrize("offset1, offset2", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_each_stage_takes_its_own_offset(offset1, offset2):
+    path_a, path_b = nominal_paths(parameters(offset1, offset2), 1.0, 1.0)
+    assert (path_a.offset1, path_a.offset2) == (offset1, offset2)
+    assert (path_b.offset1, path_b.offset2) == (-offset1, -offset2)
+    path_a, path_b = nominal_paths(parameters(offset1, offset2), 1.0, -1.0)
+    assert (path_a.offset1, path_a.offset2) == (offset1, -offset2)
+    assert (path_b.offset1, path_b.offset2) == (-offset1, offset2)
+
+
+@pytest.mark.parametrize("gain1, gain2", [(1000.0, 3000.0), (3000.0, 1000.0)])
+def test_each_stage_takes_its_own_gain(gain1, gain2):
+    for path in nominal_paths(parameters(1e-3, 2e-3, gain1, gain2)):
+        assert path.amplifier1.gain == gain1
+        assert path.amplifier2.gain == gain2
+
+
+def test_the_agreement_model_runs_without_offsets():
+    from model.mod_dc import model_x1
+
+    with_offsets = model_x1(parameters(2e-3, 3e-3), 30)
+    assert with_offsets == pytest.approx(model_x1(parameters(0.0, 0.0), 30), abs=1e-15)
+    assert not np.allclose(with_offsets, model_x1(parameters(0.0, 0.0, gain1=30.0), 30))
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -8,15 +8,15 @@ Each effect enters one update of a path as follows, with x the state held before
 
 | effect | event equation | source of the figure |
 | --- | --- | --- |
-| finite OTA gain A | x' (1 + (1 + Ct/Cf)/A) = x (1 + 1/A) + q, so the held state leaks by about (Ct/Cf)/A | OTA DC gain at 10 Hz in the integrator bench |
+| finite OTA gain A | x' (1 + (1 + Ct/Cf)/A) = x (1 + 1/A) + q, so the held state leaks by about (Ct/Cf)/A | DC gain at 10 Hz of ota in the first integrator bench (int1) and of ota2 in the second integrator bench (int2) |
 | incomplete settling | the output moves by the step (1 - exp(-T/tau)), with T the integrating window | tau from the tail of a small step in the integrator bench, T from the clock generator |
 | slewing | a step larger than SR tau slews for step/SR - tau, then settles linearly | largest slope of the loop's largest step (0.73 V) in the integrator bench |
-| OTA offset Vos | every capacitor on the virtual ground adds C Vos, so x1 gains (a1 (1 + 2k) + g (1 + k)) Vos and x2 (c + b2)(1 + k) Vos per update | 3-sigma input offset of the OTA from a DC match analysis |
+| OTA offset Vos | every capacitor on the virtual ground adds C Vos, so x1 gains (a1 (1 + 2k) + g (1 + k)) Vos1 and x2 (c + b2)(1 + k) Vos2 per update | 3-sigma input offset of ota (Vos1) and of ota2 (Vos2), each from a DC match analysis in its own integrator bench |
 | path mismatch | Cs1, the cross DAC capacitors and Cf1 of both paths at the most likely values for a 3-sigma difference between the int1 DAC weights of events A and B | the kit's cap_cmim figure, 1% over the square root of the area in um2 |
 | sampling skew | the input of every event B is taken skew seconds after half a clock from event A | p1e and p2e falling edges in the clock generator bench |
 | sampled noise | a Gaussian draw added to x1 in every update, from a fixed seed | kT/C of every first-stage input capacitor plus a .noise run of the integrating phase |
 
-Settling and slewing act on the first integrator only. The second integrator works at a feedback factor near 0.6 into the comparator alone, and its errors are shaped by the first stage, so it keeps the leak of its finite gain and settles fully. The settled residual is taken at the output at the end of the window, which is what a step bench sees. The charge left on Cf1 when the summing switch opens is smaller by the factor 1 - beta, so the model's settling error is pessimistic by about two.
+The first integrator uses the ota cell and the second integrator its own ota2 cell, and each stage takes the gain and offset of its own cell. Settling and slewing act on the first integrator only. The second integrator works at a feedback factor near 0.6 into the comparator alone, and its errors are shaped by the first stage, so it keeps the leak of the finite gain of ota2 and settles fully. The settled residual is taken at the output at the end of the window, which is what a step bench sees. The charge left on Cf1 when the summing switch opens is smaller by the factor 1 - beta, so the model's settling error is pessimistic by about two.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate. The .noise run holds the first integrator in its integrating phase with the summing and input switches on and takes the output (x - vg on both sides, the charge that the opening switch leaves on Cf1) integrated from 1 MHz to 10 GHz. Below 1 MHz the bench's DC feedback through 1e15 H is open, and the in-band flicker noise of the OTA is therefore not in the estimate. The sampling phase adds 2 kT (Cs1 + cross input + cross DAC + resonators) / Cf1^2 on x1. The model prints the sum as `noise_uv` (rms on x1 per update) and its ratio to the kT/C part as `noise_factor`.
 
@@ -27,13 +27,14 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | deck | what it runs | figures |
 | --- | --- | --- |
 | capacitance | each cap_cmim size found in the `int1_path` subcircuit of `spice/int1_pair.spice` and in `spice/int2.spice`, at an operating point | capacitance of each size at the corner, summed per branch as the mean of both sides |
-| amplifier | one first-stage OTA with the pair's own capacitors, the summing, input and resonator switches held on, plates stepped through 10 Ohm (1 kOhm for the cross input), DC feedback through 1e15 H and a servo on cmgate | `ota_gain_db`, `noise_uv`, `tau_ns`, `slew_v_per_us` |
+| amplifier | one first-stage ota with the pair's own capacitors, the summing, input and resonator switches held on, plates stepped through 10 Ohm (1 kOhm for the cross input), DC feedback through 1e15 H and a servo on cmgate | `ota_gain_db`, `noise_uv`, `tau_ns`, `slew_v_per_us` |
 | clock | `benches/clk_phases.sp` cut to 640 ns (three clocks) | `skew_ps`, `window_ns` |
-| match | the amplifier circuit at one operating point for each kit mismatch parameter of each OTA transistor that carries DC current, shifted by one sigma | `offset_3sigma_mv` |
+| match | the amplifier circuit at one operating point for each kit mismatch parameter of each ota transistor that carries DC current, shifted by one sigma | `offset_3sigma_mv` |
+| match2 | one int2 with its own capacitors from `spice/int2.spice` and ota2, the summing and input-plate switches held on, every plate at vcm through 10 Ohm, DC feedback through 1e15 H and the servo on cmgate, an AC point at 10 Hz, then one operating point for each kit mismatch parameter of each ota2 transistor that carries DC current | `ota2_gain_db`, `offset2_3sigma_mv` |
 
-The match analysis reads delvto, factuo and dl of sg13_hv nmos and pmos from the kit's `sg13g2_moshv_mismatch.lib` beside the corner file that the header loads, scales delvto and factuo by the square root of the gate area as the kit's mismatch models do, and adds the offset shares in quadrature. dw is left out, because 3 nm of the narrowest device kept (10 um) is 0.03% of its width. The common-mode feedback switches carry no DC current and are left out.
+The transistors of each match analysis are read from `$SIGNOFF_NETLIST`, subcircuit ota for match and ota2 for match2, so a netlist without either cell fails before any deck runs. The match analysis reads delvto, factuo and dl of sg13_hv nmos and pmos from the kit's `sg13g2_moshv_mismatch.lib` beside the corner file that the header loads, scales delvto and factuo by the square root of the gate area as the kit's mismatch models do, and adds the offset shares in quadrature. dw is left out, because 3 nm of the narrowest device kept (10 um) is 0.03% of its width. The common-mode feedback switches carry no DC current and are left out.
 
-The loop then runs 100,000 path clocks (2e5 events, a 10 kHz tone at -6 dBFS, coherent with the record), in 18 cases side by side: the tone at three phases and idle, for both signs of the int2 offset against int1 and both signs of the path mismatch, with opposite offsets on the two paths, and a tone at 5 MHz - 10 kHz for both mismatch signs. No clock count is cut.
+The loop then runs 100,000 path clocks (2e5 events, a 10 kHz tone at -6 dBFS, coherent with the record), in 18 cases side by side: the tone at three phases and idle, for both signs of the int2 offset against int1 and both signs of the path mismatch, with opposite offsets on the two paths (`offset_3sigma_mv` on each int1 and `offset2_3sigma_mv` on each int2), and a tone at 5 MHz - 10 kHz for both mismatch signs. No clock count is cut.
 
 | figure | definition |
 | --- | --- |
@@ -45,36 +46,42 @@ A simulation that fails (an ngspice error, a fall-back to a transient operating 
 
 ## Results
 
-From `signoff sim signoff/beltim.toml model --corner CORNER` for each corner, schematic blocks, on 2026-12-20, with three corners at once and ff_cold alone. The whole bench took under 2 minutes a corner. Every figure below the block figures is from the model.
+From `signoff sim signoff/beltim.toml model --corner CORNER --samples 0` for each corner, schematic blocks, on 2026-12-21, with the first stage on the 62.5 fF unit and ota2 still a copy of ota. One corner ran at a time, tt beside a 30-clock mod_dc run. Every figure below the block figures is from the model.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
-| OTA DC gain, dB | 75.38 | 73.03 | 75.56 | 77.15 |
-| tau of the first integrator, ns | 4.82 | 7.70 | 5.23 | 3.43 |
-| slew rate, V/us | 497 | 342 | 454 | 546 |
+| ota DC gain, dB (`ota_gain_db`) | 75.38 | 73.03 | 75.56 | 77.15 |
+| ota2 DC gain, dB (`ota2_gain_db`) | 75.38 | 73.03 | 75.56 | 77.15 |
+| tau of the first integrator, ns | 8.62 | 14.15 | 9.53 | 6.01 |
+| slew rate, V/us | 606 | 398 | 537 | 717 |
 | integrating window, ns | 92.54 | 88.89 | 92.61 | 94.62 |
 | sampling skew, ps | 12.8 | 73.3 | 3.9 | -18.5 |
-| 3-sigma OTA offset, mV | 3.53 | 3.57 | 3.50 | 3.53 |
-| noise on x1 per update, uV rms | 87.6 | 94.5 | 72.9 | 82.9 |
-| noise over kT/C | 2.56 | 2.47 | 2.51 | 2.65 |
-| sndr_db (row: at least 64) | 63.76 | 63.86 | 63.82 | 63.59 |
-| state_max_v (row: at most 1.2) | 1.172 | 1.181 | 1.180 | 1.150 |
-| fold_rejection_db (stretch: at least 40) | 67.10 | 55.89 | 68.95 | 62.92 |
-| parameter decks, s | 49 | 45 | 73 | 46 |
-| loop, s | 45 | 47 | 35 | 46 |
+| 3-sigma ota offset, mV (`offset_3sigma_mv`) | 3.53 | 3.57 | 3.50 | 3.53 |
+| 3-sigma ota2 offset, mV (`offset2_3sigma_mv`) | 3.53 | 3.57 | 3.50 | 3.53 |
+| noise on x1 per update, uV rms | 61.0 | 65.7 | 50.8 | 57.6 |
+| noise over kT/C | 2.47 | 2.39 | 2.43 | 2.56 |
+| sndr_db (row: at least 64) | 64.21 | 64.43 | 64.41 | 64.15 |
+| state_max_v (row: at most 1.2) | 1.176 | 1.174 | 1.137 | 1.157 |
+| fold_rejection_db (stretch: at least 40) | 68.54 | 56.33 | 72.03 | 66.67 |
+| parameter decks, s | 66 | 45 | 81 | 57 |
+| loop, s | 46 | 36 | 43 | 39 |
 
-The match analysis gives 3.53 mV at tt, against 3.33 mV from 30 fixed-seed mismatch samples of the offset bench. The largest shares are the input pair's delvto (0.71 mV each at one sigma) and the nmos sinks' delvto (0.23 mV each).
+The whole bench took 1 min 55 s at tt, and the match2 deck 7 s of it. ota2 is still a copy of ota, and its gain and offset agree with those of ota in every printed digit. The int2 deck thus gives the same DC operating point and gain as the int1 deck, as it must, because neither depends on the capacitors around the OTA. At tt the worst sign pattern is the int2 offset against int1 with mismatch sign +1 (64.21 dB), against 64.39 to 64.57 dB for the other three.
 
-The SNDR row is missed at every corner by 0.14 to 0.41 dB (doc/notes/model-sndr.md). The figures move by about 0.1 dB and 0.02 V between runs whose parameters differ in the fourth digit, because every bit stream changes with them.
+The match analysis gives 3.53 mV at tt, against 3.33 mV from 30 fixed-seed mismatch samples of the offset bench. The largest shares, in both cells, are the input pair's delvto (0.71 mV each at one sigma) and the nmos sinks' delvto (0.23 mV each).
+
+With the first stage on the 31.25 fF unit (Cs1 = 0.5 pF, Cf1 = 2 pF) and one OTA for both stages, the same command on 2026-12-20 (three corners at once, ff_cold alone) gave tau = 4.82 ns, 87.6 uV of noise and 63.76 dB at tt, and SNDR from 63.59 to 63.86 dB over the four corners, so the row was missed by 0.14 to 0.41 dB (doc/notes/model-sndr.md). The figures move by about 0.1 dB and 0.02 V between runs whose parameters differ in the fourth digit, because every bit stream changes with them.
 
 ## Planted fault
 
-The fault int2_cross_x1_size (`tests/faults/int2_cross_x1_size.patch`) draws the cross x1 capacitors of int2 at the size of the own x1 capacitors, 12.857 um square instead of 12.447 um. The second stage's cross weight is then 1 instead of k, the difference between the paths is no longer held by it, and the 3-sigma offsets run the states away. Its entry in `signoff/beltim.toml` fails the state_swing row. On a patched copy the model bench gave a largest state of 63.84 V at tt, 49.42 V at ss_hot, 64.67 V at ss_cold and 78.31 V at ff_cold, against 1.150 to 1.181 V without the fault, and an SNDR of 61.3 to 61.7 dB.
+The fault int2_cross_x1_size (`tests/faults/int2_cross_x1_size.patch`) draws the cross x1 capacitors of int2 at the size of the own x1 capacitors, 12.857 um square instead of 12.447 um. The second stage's cross weight is then 1 instead of k, the difference between the paths is no longer held by it, and the 3-sigma offsets run the states away. Its entry in `signoff/beltim.toml` fails the state_swing row. On a patched copy of the 31.25 fF first stage the model bench gave a largest state of 63.84 V at tt, 49.42 V at ss_hot, 64.67 V at ss_cold and 78.31 V at ff_cold, against 1.150 to 1.181 V without the fault, and an SNDR of 61.3 to 61.7 dB.
 
 The faults check of signoff runs every row of the clean copy, the 200-clock mod_dc runs among them, before it compares, so `signoff run signoff/beltim.toml --only faults` with this fault takes as long as the whole modulator's runs. Its patched runs at tt, ss_hot and ff_cold gave the figures above. Its run at ss_cold stopped on a fault of the bench itself, a printed value split by an ngspice message that landed inside its line, which is mended (the bench now keeps ngspice's messages in a file of their own), and the ss_cold figure is from `signoff sim signoff/beltim.toml model --corner ss_cold` on the patched copy. The faults check itself has not finished with this fault.
 
 ## Agreement with the transistors
 
-mod_dc is a command bench, `python3 -m model.mod_dc`, that lists the leaf cells in `signoff/beltim.toml`. It builds the mod_dc deck with the signoff header and netlist in place of its includes of listed cells, runs it, prints every figure of `benches/mod_dc_post.py`, runs the model's parameter decks at the same corner and sample, then the model over the same clocks with the same 0.4 FS input and no offset, and prints `model_error_pct`: the RMS of x1A over clocks 21 to 200, model against transistors, in percent of the transistors' RMS. x1A of the transistor run is taken 1 ns before the rising clock edge that ends path A's integrating phase.
+mod_dc is a command bench, `python3 -m model.mod_dc`, that lists the leaf cells in `signoff/beltim.toml`. It builds the mod_dc deck with the signoff header and netlist in place of its includes of listed cells, runs it, prints every figure of `benches/mod_dc_post.py`, runs the model's parameter decks at the same corner and sample, then the model over the same clocks with the same 0.4 FS input and no offset on either stage (the gains of ota and ota2 are kept), and prints `model_error_pct`: the RMS of x1A over clocks 21 to 200, model against transistors, in percent of the transistors' RMS. x1A of the transistor run is taken 1 ns before the rising clock edge that ends path A's integrating phase.
 
 At tt, `signoff sim` on a copy of the configuration with this bench (schematic, run before the bench entered `signoff/beltim.toml`) gave a transistor x1A of 0.25730 V rms and a model x1A of 0.25416 V rms, so model_error_pct = 1.219% against the 10% row. The parameter decks took 52.7 s of the run. Over the first 30 clocks alone (`tests/cases/mod_dc_30clocks.sp`) the same command read 22.6%, because the transistor run's paths leave the supply ramp with unequal states while the model starts both from zero, and the first 20 clocks are dropped for that reason.
+
+With the first stage on the 62.5 fF unit and the int2 parameters taken from ota2, the 200-clock run has not been repeated. `signoff sim` at tt on a copy of the configuration whose mod_dc command reads `python3 -m model.mod_dc --deck tests/cases/mod_dc_30clocks.sp --clocks 30` (schematic, on 2026-12-21) ran every parameter deck in 69.6 s and read a model x1A of 0.23188 V rms against 0.25295 V rms from the transistors over clocks 21 to 30, so model_error_pct = 8.33%. The whole run took 15 min 15 s.
