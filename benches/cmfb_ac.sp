@@ -44,32 +44,32 @@ vclk clk 0 0
 vinj1 g1 s1 dc 0 ac 0
 iinj1 0 s1 dc 0 ac 0
 xota1 i1p i1n o1p o1n s1 g1 vcm vbn vbnc vbpc vbp intph1 intph1b intph2 intph2b vdda 0 ota
-xcf1p o1n i1p cap_cmim w=36.45u l=36.45u
-xcf1n o1p i1n cap_cmim w=36.45u l=36.45u
+xcf1p o1n i1p cap_cmim w=51.57u l=51.57u
+xcf1n o1p i1n cap_cmim w=51.57u l=51.57u
 * switched input network
-xssum1p i1p top1p vdda 0 vdda 0 tgate wn=4u wp=8u
-xcin1p top1p sample1p cap_cmim w=18.2u l=18.2u
-xsref1p sample1p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
-xcinx1p top1p crossin1p cap_cmim w=17.63u l=17.63u
-xscrossin1p crossin1p in1p vdda 0 vdda 0 tgate wn=2u wp=4u
+xssum1p i1p top1p vdda 0 vdda 0 tgate wn=8u wp=16u
+xcin1p top1p sample1p cap_cmim w=25.76u l=25.76u
+xsref1p sample1p vcm vdda 0 vdda 0 tgate wn=4u wp=8u
+xcinx1p top1p crossin1p cap_cmim w=24.94u l=24.94u
+xscrossin1p crossin1p in1p vdda 0 vdda 0 tgate wn=4u wp=8u
 rin1p in1p vcm 1k
-xcdacx1p top1p crossdac1p cap_cmim w=17.63u l=17.63u
-xscrossdac1p crossdac1p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
-xcres1p top1p res1p cap_cmim w=1.95u l=1.95u
+xcdacx1p top1p crossdac1p cap_cmim w=24.94u l=24.94u
+xscrossdac1p crossdac1p vcm vdda 0 vdda 0 tgate wn=4u wp=8u
+xcres1p top1p res1p cap_cmim w=2.775u l=2.775u
 xsres1p res1p vcm vdda 0 vdda 0 tgate wn=0.5u wp=1u
-xcresx1p top1p resx1p cap_cmim w=1.95u l=1.95u
+xcresx1p top1p resx1p cap_cmim w=2.685u l=2.685u
 xsresx1p resx1p vcm vdda 0 vdda 0 tgate wn=0.5u wp=1u
-xssum1n i1n top1n vdda 0 vdda 0 tgate wn=4u wp=8u
-xcin1n top1n sample1n cap_cmim w=18.2u l=18.2u
-xsref1n sample1n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
-xcinx1n top1n crossin1n cap_cmim w=17.63u l=17.63u
-xscrossin1n crossin1n in1n vdda 0 vdda 0 tgate wn=2u wp=4u
+xssum1n i1n top1n vdda 0 vdda 0 tgate wn=8u wp=16u
+xcin1n top1n sample1n cap_cmim w=25.76u l=25.76u
+xsref1n sample1n vcm vdda 0 vdda 0 tgate wn=4u wp=8u
+xcinx1n top1n crossin1n cap_cmim w=24.94u l=24.94u
+xscrossin1n crossin1n in1n vdda 0 vdda 0 tgate wn=4u wp=8u
 rin1n in1n vcm 1k
-xcdacx1n top1n crossdac1n cap_cmim w=17.63u l=17.63u
-xscrossdac1n crossdac1n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
-xcres1n top1n res1n cap_cmim w=1.95u l=1.95u
+xcdacx1n top1n crossdac1n cap_cmim w=24.94u l=24.94u
+xscrossdac1n crossdac1n vcm vdda 0 vdda 0 tgate wn=4u wp=8u
+xcres1n top1n res1n cap_cmim w=2.775u l=2.775u
 xsres1n res1n vcm vdda 0 vdda 0 tgate wn=0.5u wp=1u
-xcresx1n top1n resx1n cap_cmim w=1.95u l=1.95u
+xcresx1n top1n resx1n cap_cmim w=2.685u l=2.685u
 xsresx1n resx1n vcm vdda 0 vdda 0 tgate wn=0.5u wp=1u
 xwi1p i1p 0 cparasitic c=10f
 xwi1n i1n 0 cparasitic c=10f
@@ -84,8 +84,8 @@ lservo1 servo1 g1 1e15
 vinj2 g2 s2 dc 0 ac 0
 iinj2 0 s2 dc 0 ac 0
 xota2 i2p i2n o2p o2n s2 g2 vcm vbn vbnc vbpc vbp holdph1 holdph1b holdph2 holdph2b vdda 0 ota
-xcf2p o2n i2p cap_cmim w=36.45u l=36.45u
-xcf2n o2p i2n cap_cmim w=36.45u l=36.45u
+xcf2p o2n i2p cap_cmim w=51.57u l=51.57u
+xcf2n o2p i2n cap_cmim w=51.57u l=51.57u
 * switched load
 xsx1own2p o2p own2p vdda 0 vdda 0 tgate wn=2u wp=4u
 xcx1own2p topown2p own2p cap_cmim w=12.85u l=12.85u
@@ -152,17 +152,17 @@ xcf4n o4p i4n cap_cmim w=18.2u l=18.2u
 xcomp4 o4p o4n clk q4 qb4 vdda 0 comparator
 * switched load
 xsres4p o4p res4p vdda 0 vdda 0 tgate wn=0.5u wp=1u
-xcres4p topres4p res4p cap_cmim w=1.95u l=1.95u
-xsresetres4p topres4p vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcres4p topres4p res4p cap_cmim w=2.775u l=2.775u
+xsresetres4p topres4p vcm vdda 0 vdda 0 tgate wn=4u wp=8u
 xsresx4p o4p resx4p vdda 0 vdda 0 tgate wn=0.5u wp=1u
-xcresx4p topresx4p resx4p cap_cmim w=1.95u l=1.95u
-xssumresx4p topresx4p vcm vdda 0 vdda 0 tgate wn=4u wp=8u
+xcresx4p topresx4p resx4p cap_cmim w=2.685u l=2.685u
+xssumresx4p topresx4p vcm vdda 0 vdda 0 tgate wn=8u wp=16u
 xsres4n o4n res4n vdda 0 vdda 0 tgate wn=0.5u wp=1u
-xcres4n topres4n res4n cap_cmim w=1.95u l=1.95u
-xsresetres4n topres4n vcm vdda 0 vdda 0 tgate wn=2u wp=4u
+xcres4n topres4n res4n cap_cmim w=2.775u l=2.775u
+xsresetres4n topres4n vcm vdda 0 vdda 0 tgate wn=4u wp=8u
 xsresx4n o4n resx4n vdda 0 vdda 0 tgate wn=0.5u wp=1u
-xcresx4n topresx4n resx4n cap_cmim w=1.95u l=1.95u
-xssumresx4n topresx4n vcm vdda 0 vdda 0 tgate wn=4u wp=8u
+xcresx4n topresx4n resx4n cap_cmim w=2.685u l=2.685u
+xssumresx4n topresx4n vcm vdda 0 vdda 0 tgate wn=8u wp=16u
 xwi4p i4p 0 cparasitic c=10f
 xwi4n i4n 0 cparasitic c=10f
 xwo4p o4p 0 cparasitic c=10f

@@ -9,12 +9,13 @@ xcfp vgp outp cap_cmim w=51.57u l=51.57u
 xcfn vgn outn cap_cmim w=51.57u l=51.57u
 
 * top plates of every input capacitor, reset while holding, summed while integrating
-* 4 um into the virtual ground: 0.8 kohm against 1.45 pF adds 1.2 ns to an 8 ns settling time constant
-* 2 um reset: 1.6 kohm against 1.45 pF settles to 0.1% in 16 ns of the 95 ns phase
-xsresetp topp vcm pse pseb vdda vssa tgate wn=2u wp=4u
-xssump topp vgp pie pieb vdda vssa tgate wn=4u wp=8u
-xsresetn topn vcm pse pseb vdda vssa tgate wn=2u wp=4u
-xssumn topn vgn pie pieb vdda vssa tgate wn=4u wp=8u
+* 8 um into the virtual ground: 0.4 kohm against the 2.9 pF of the 62.5 fF units adds 1.2 ns,
+* as 4 um did against 1.45 pF (int1-switches-62fF.md)
+* 4 um reset: 0.8 kohm against 2.9 pF settles to 0.1% in 16 ns of the 95 ns phase
+xsresetp topp vcm pse pseb vdda vssa tgate wn=4u wp=8u
+xssump topp vgp pie pieb vdda vssa tgate wn=8u wp=16u
+xsresetn topn vcm pse pseb vdda vssa tgate wn=4u wp=8u
+xssumn topn vgn pie pieb vdda vssa tgate wn=8u wp=16u
 
 * own input and own dac, 16 units of 62.5 fF, the unit that the k study chose for path matching (doc/k_study.md)
 xcsp1 topp samplep cap_cmim w=6.4u l=6.4u
@@ -50,14 +51,16 @@ xcsn14 topn samplen cap_cmim w=6.4u l=6.4u
 xcsn15 topn samplen cap_cmim w=6.4u l=6.4u
 xcsn16 topn samplen cap_cmim w=6.4u l=6.4u
 
-* 2 um input and reference switches: with the 1 kohm source and the reset switch the input plate
-* tracks with 2 ns, and a reference with 1.2 ns, both far inside 95 ns
+* 2 um input switches: with the 1 kohm source and the reset switch the input plate tracks
+* with 3.4 ns, far inside the 95 ns holding phase
 xsinp samplep inp ps psb vdda vssa tgate wn=2u wp=4u
 xsinn samplen inn ps psb vdda vssa tgate wn=2u wp=4u
-xsrefpp samplep vrefp selp selpb vdda vssa tgate wn=2u wp=4u
-xsrefnp samplep vrefn seln selnb vdda vssa tgate wn=2u wp=4u
-xsrefnn samplen vrefn selp selpb vdda vssa tgate wn=2u wp=4u
-xsrefpn samplen vrefp seln selnb vdda vssa tgate wn=2u wp=4u
+* 4 um reference switches: they carry the integrating charge of 1 pF, and at 2 um their
+* 1.6 kohm set the slow part of the first integrator's step
+xsrefpp samplep vrefp selp selpb vdda vssa tgate wn=4u wp=8u
+xsrefnp samplep vrefn seln selnb vdda vssa tgate wn=4u wp=8u
+xsrefnn samplen vrefn selp selpb vdda vssa tgate wn=4u wp=8u
+xsrefpn samplen vrefp seln selnb vdda vssa tgate wn=4u wp=8u
 xdac pi d db selp selpb seln selnb vdda vssa dacsel
 
 * cross input, 15 units, crossed
@@ -91,8 +94,9 @@ xcin12 topn crossinn cap_cmim w=6.4u l=6.4u
 xcin13 topn crossinn cap_cmim w=6.4u l=6.4u
 xcin14 topn crossinn cap_cmim w=6.4u l=6.4u
 xcin15 topn crossinn cap_cmim w=6.4u l=6.4u
-xscip crossinp inn pi pib vdda vssa tgate wn=2u wp=4u
-xscin crossinn inp pi pib vdda vssa tgate wn=2u wp=4u
+* 4 um while integrating, for the same reason as the reference switches; 2 um resets
+xscip crossinp inn pi pib vdda vssa tgate wn=4u wp=8u
+xscin crossinn inp pi pib vdda vssa tgate wn=4u wp=8u
 xscresetp crossinp vcm ps psb vdda vssa tgate wn=2u wp=4u
 xscresetn crossinn vcm ps psb vdda vssa tgate wn=2u wp=4u
 
@@ -129,10 +133,11 @@ xcdn14 topn crossdacn cap_cmim w=6.4u l=6.4u
 xcdn15 topn crossdacn cap_cmim w=6.4u l=6.4u
 xsdresetp crossdacp vcm ps psb vdda vssa tgate wn=2u wp=4u
 xsdresetn crossdacn vcm ps psb vdda vssa tgate wn=2u wp=4u
-xsdrefpp crossdacp vrefp crossselp crossselpb vdda vssa tgate wn=2u wp=4u
-xsdrefnp crossdacp vrefn crossseln crossselnb vdda vssa tgate wn=2u wp=4u
-xsdrefnn crossdacn vrefn crossselp crossselpb vdda vssa tgate wn=2u wp=4u
-xsdrefpn crossdacn vrefp crossseln crossselnb vdda vssa tgate wn=2u wp=4u
+* 4 um reference switches, as for the own dac; 2 um resets
+xsdrefpp crossdacp vrefp crossselp crossselpb vdda vssa tgate wn=4u wp=8u
+xsdrefnp crossdacp vrefn crossseln crossselnb vdda vssa tgate wn=4u wp=8u
+xsdrefnn crossdacn vrefn crossselp crossselpb vdda vssa tgate wn=4u wp=8u
+xsdrefpn crossdacn vrefp crossseln crossselnb vdda vssa tgate wn=4u wp=8u
 xcrossdac pi dx dxb crossselp crossselpb crossseln crossselnb vdda vssa dacsel
 
 * resonator, own copy crossed and cross copy straight

@@ -1,43 +1,44 @@
 .subckt ota inp inn outp outn cmsense cmgate vcm vbn vbnc vbpc vbp ph1 ph1b ph2 ph2b vdda vssa
 
 * input pair
-* 100 um2 per device for the 4 mV offset budget, 40 uA each
-* 1 um long for gm/id 16 (0.68 mS at tt, 0.54 mS at ss_hot), so the first integrator
-* settles within 70 ns at ss_hot at the same current
-xinp foldn inp tail vssa sg13_hv_nmos w=100u l=1u ng=10
-xinn foldp inn tail vssa sg13_hv_nmos w=100u l=1u ng=10
+* 400 um2 per device for the 2 mV offset budget of the k study, 80 uA each
+* 1 um long for gm/id 20 (1.67 mS at tt, 1.31 mS at ss_hot), so the first integrator
+* settles within 70 ns at ss_hot with the 62.5 fF unit
+* forty 10 um fingers, twenty in each half of the crossed quad
+xinp foldn inp tail vssa sg13_hv_nmos w=400u l=1u ng=40
+xinn foldp inn tail vssa sg13_hv_nmos w=400u l=1u ng=40
 
 * tail
-* 80 uA, eight 10 uA units of the vbn reference
-xtail tail vbn vssa vssa sg13_hv_nmos w=40u l=4u ng=8
+* 160 uA, sixteen 10 uA units of the vbn reference
+xtail tail vbn vssa vssa sg13_hv_nmos w=80u l=4u ng=16
 
 * pmos current sources
-* 100 uA each, 180 um2 at gm/id 4 keeps their offset share near 0.4 mV
-xsrcp foldp vbp vdda vdda sg13_hv_pmos w=72u l=2.5u ng=8
-xsrcn foldn vbp vdda vdda sg13_hv_pmos w=72u l=2.5u ng=8
+* 160 uA each, sixteen units of the vbp reference, 288 um2 at gm/id 4 for a 0.23 mV offset share
+xsrcp foldp vbp vdda vdda sg13_hv_pmos w=115.2u l=2.5u ng=16
+xsrcn foldn vbp vdda vdda sg13_hv_pmos w=115.2u l=2.5u ng=16
 
 * pmos cascodes
-* short and wide, 60 uA, for a folding-node pole near 400 MHz
-xcasp outp vbpc foldp vdda sg13_hv_pmos w=32u l=0.5u ng=4
-xcasn outn vbpc foldn vdda sg13_hv_pmos w=32u l=0.5u ng=4
+* 80 uA at the density of the vbpc reference, for a folding-node pole of 220 MHz at ss_hot
+xcasp outp vbpc foldp vdda sg13_hv_pmos w=43.2u l=0.5u ng=8
+xcasn outn vbpc foldn vdda sg13_hv_pmos w=43.2u l=0.5u ng=8
 
 * nmos cascodes
-* 60 uA at gm/id 9, leaves the sinks 0.45 V
-xncasp outp vbnc sinkp vssa sg13_hv_nmos w=12u l=0.5u ng=2
-xncasn outn vbnc sinkn vssa sg13_hv_nmos w=12u l=0.5u ng=2
+* 80 uA at gm/id 9, leaves the sinks 0.45 V
+xncasp outp vbnc sinkp vssa sg13_hv_nmos w=16u l=0.5u ng=2
+xncasn outn vbnc sinkn vssa sg13_hv_nmos w=16u l=0.5u ng=2
 
 * nmos sinks
-* 40 uA on vbn, four units, 80 um2 for a 0.33 mV offset share
-xsinkp sinkp vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=4
-xsinkn sinkn vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=4
-* 20 uA under common-mode control, two units, so cmgate carries 0.24 pF of gate
+* 60 uA on vbn, six units, 120 um2 for a 0.17 mV offset share
+xsinkp sinkp vbn vssa vssa sg13_hv_nmos w=30u l=4u ng=6
+xsinkn sinkn vbn vssa vssa sg13_hv_nmos w=30u l=4u ng=6
+* 20 uA under common-mode control, two units, so cmgate carries 0.24 pF of gate (0.09 mV share)
 xcmp sinkp cmgate vssa vssa sg13_hv_nmos w=10u l=4u ng=2
 xcmn sinkn cmgate vssa vssa sg13_hv_nmos w=10u l=4u ng=2
 
 * fixed load
-* 0.2 pF per side: the drawn pair adds about 0.18 pF of wiring on each output, so the
-* first integrator settles within 80 ns at ss_hot when extracted, and the folding-node
-* pole near 400 MHz keeps about 80 degrees in the holding configurations
+* 0.2 pF per side: the drawn pair adds about 0.18 pF of wiring on each output, and a
+* lighter load stopped a mismatch sample of mod_dc in the supply ramp; with the doubled
+* first-stage capacitors the load moves the settling by under 1 ns
 xloadp outp vssa cap_cmim w=11.58u l=11.58u
 xloadn outn vssa cap_cmim w=11.58u l=11.58u
 

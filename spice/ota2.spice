@@ -1,25 +1,26 @@
-* the second integrator's ota: the same folded cascode as spice/ota.spice at the current
-* that int2's smaller capacitors need, with its own input pair for the offset budget
 .subckt ota2 inp inn outp outn cmsense cmgate vcm vbn vbnc vbpc vbp ph1 ph1b ph2 ph2b vdda vssa
 
 * input pair
-* 100 um2 per device for the 4 mV offset budget, 40 uA each
-* 1 um long for gm/id 16 (0.68 mS at tt, 0.54 mS at ss_hot), so the first integrator
-* settles within 70 ns at ss_hot at the same current
-xinp foldn inp tail vssa sg13_hv_nmos w=100u l=1u ng=10
-xinn foldp inn tail vssa sg13_hv_nmos w=100u l=1u ng=10
+* 480 um2 per device, so that the 2 mV offset budget holds with the sources below
+* 40 uA each at gm/id 25 (1.02 mS at tt), which makes up for most of the gate's share
+* of the virtual ground
+xinp foldn inp tail vssa sg13_hv_nmos w=480u l=1u ng=48
+xinn foldp inn tail vssa sg13_hv_nmos w=480u l=1u ng=48
 
 * tail
-* 80 uA, eight 10 uA units of the vbn reference
+* 80 uA, eight 10 uA units of the vbn reference: the first cut's current, enough for the
+* capacitors of int2, a quarter of those of int1
 xtail tail vbn vssa vssa sg13_hv_nmos w=40u l=4u ng=8
 
 * pmos current sources
-* 100 uA each, 180 um2 at gm/id 4 keeps their offset share near 0.4 mV
-xsrcp foldp vbp vdda vdda sg13_hv_pmos w=72u l=2.5u ng=8
-xsrcn foldn vbp vdda vdda sg13_hv_pmos w=72u l=2.5u ng=8
+* 100 uA each, 3 um long at the reference's w/l, 259 um2 for a 0.21 mV offset share
+* Larger sources are not used: 5 um long ones put 9.5 pF of gate on vbp, which then had
+* not settled from the supply ramp when int1_step took its step (bias-line-load.md).
+xsrcp foldp vbp vdda vdda sg13_hv_pmos w=86.4u l=3u ng=12
+xsrcn foldn vbp vdda vdda sg13_hv_pmos w=86.4u l=3u ng=12
 
 * pmos cascodes
-* short and wide, 60 uA, for a folding-node pole near 400 MHz
+* short and wide, 60 uA, for a folding-node pole of 160 MHz at ss_hot
 xcasp outp vbpc foldp vdda sg13_hv_pmos w=32u l=0.5u ng=4
 xcasn outn vbpc foldn vdda sg13_hv_pmos w=32u l=0.5u ng=4
 
@@ -29,17 +30,15 @@ xncasp outp vbnc sinkp vssa sg13_hv_nmos w=12u l=0.5u ng=2
 xncasn outn vbnc sinkn vssa sg13_hv_nmos w=12u l=0.5u ng=2
 
 * nmos sinks
-* 40 uA on vbn, four units, 80 um2 for a 0.33 mV offset share
-xsinkp sinkp vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=4
-xsinkn sinkn vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=4
-* 20 uA under common-mode control, two units, so cmgate carries 0.24 pF of gate
+* 40 uA on vbn, 8 um long at the reference's w/l, 320 um2 for a 0.11 mV offset share
+xsinkp sinkp vbn vssa vssa sg13_hv_nmos w=40u l=8u ng=8
+xsinkn sinkn vbn vssa vssa sg13_hv_nmos w=40u l=8u ng=8
+* about 20 uA under common-mode control, two units, so cmgate carries 0.24 pF of gate (0.14 mV share)
 xcmp sinkp cmgate vssa vssa sg13_hv_nmos w=10u l=4u ng=2
 xcmn sinkn cmgate vssa vssa sg13_hv_nmos w=10u l=4u ng=2
 
 * fixed load
-* 0.2 pF per side: the drawn pair adds about 0.18 pF of wiring on each output, so the
-* first integrator settles within 80 ns at ss_hot when extracted, and the folding-node
-* pole near 400 MHz keeps about 80 degrees in the holding configurations
+* 0.2 pF per side, as in the first stage, keeps int2 holding at 78 degrees at ff_cold
 xloadp outp vssa cap_cmim w=11.58u l=11.58u
 xloadn outn vssa cap_cmim w=11.58u l=11.58u
 
