@@ -168,12 +168,12 @@ def integrator(title_header_netlist, first_capacitors):
 
     lines.append("* summing switches and input plates held on, plates driven by steps through the references' 10 ohm")
     for side, sign in (("p", 1), ("n", -1)):
-        lines.append(f"xssum{side} top{side} vg{side} vdda 0 vdda 0 tgate wn=4u wp=8u")
+        lines.append(f"xssum{side} top{side} vg{side} vdda 0 vdda 0 tgate wn=8u wp=16u")
         for branch, step, resistance in (("sample", STEP_SAMPLE, 10), ("crossdac", STEP_CROSS_DAC, 10), ("crossin", STEP_CROSS_INPUT, 1000)):
             ac = " ac 1" if branch == "sample" and sign > 0 else (" ac 1 180" if branch == "sample" else "")
             lines.append(f"v{branch}{side} {branch}src{side} 0 {staircase(sign * step / 2)}{ac}")
             lines.append(f"r{branch}{side} {branch}src{side} {branch}drive{side} {resistance}")
-            lines.append(f"xs{branch}{side} {branch}{side} {branch}drive{side} vdda 0 vdda 0 tgate wn=2u wp=4u")
+            lines.append(f"xs{branch}{side} {branch}{side} {branch}drive{side} vdda 0 vdda 0 tgate wn=4u wp=8u")
         for branch in ("resonator", "crossresonator"):
             lines.append(f"xs{branch}{side} {branch}{side} vcm vdda 0 vdda 0 tgate wn=0.5u wp=1u")
         for node in ("vg", "top", "sample", "crossdac", "crossin", "resonator", "crossresonator"):
