@@ -8,14 +8,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import RISER_PITCH, Drawing  # noqa: E402
 
 # first-stage capacitor array: units of cap_cmim, a row a top plate
-UNIT = 4.51
-PITCH = 6.2
-FEEDBACK = 36.46
+UNIT = 6.4
+PITCH = 8.1
+FEEDBACK = 51.57
 
 # channel tracks twice the minimum pitch apart, to halve the coupling between long neighbours
 TRACK_PITCH = 0.99
-RESONATOR = 1.945
-CROSS_RESONATOR = 1.885
+RESONATOR = 2.775
+CROSS_RESONATOR = 2.685
 
 # each top plate has four rows about the centre, and each row holds the three branches
 # in a pattern that is symmetric about the array's upright axis
@@ -119,7 +119,11 @@ ota_box = ota.top_cell().dbbox()
 labels = ota.top_cell().shapes(ota.layer(10, 25))
 ota_pins = {shape.text.string: shape.text.y * ota.dbu for shape in labels.each()}
 fan = len(ota_pins) * RISER_PITCH + 1.0
-x_ota = -2.0 - ota_box.right
+
+# the otas move apart when the array and the feedback capacitors beside it are wider than both
+columns, rows = len(COLUMN_BRANCHES) + 4, len(ROW_PLATES) + 2
+x0 = -columns * PITCH / 2 + (PITCH - UNIT) / 2
+x_ota = min(-2.0 - ota_box.right, x0 - 5.0 - FEEDBACK - 7.5 - ota_box.left)
 for sign, path in ((1, "a"), (-1, "b")):
     trans = pya.DTrans(x_ota, 0.0) if sign == 1 else pya.DTrans(pya.DTrans.M90, -x_ota, 0.0)
     drawing.top.insert(pya.DCellInstArray(ota_cell.cell_index(), trans))
@@ -201,8 +205,6 @@ for path, sign in (("a", -1), ("b", 1)):
 
 # the unit array: columns 0 and 15 and rows 0 and 17 are dummies, columns 1 and 14 carry
 # each row's top plate down to metal 4
-columns, rows = 16, len(ROW_PLATES) + 2
-x0 = -columns * PITCH / 2 + (PITCH - UNIT) / 2
 y0 = y_small + 10.0
 # each row's metal-4 tracks run out to columns beyond the ota pins, clear of the switch rows
 buses = {}
@@ -305,8 +307,9 @@ for (path, name), x in buses.items():
 
 # feedback capacitors crossed about the array's centre, their landings in the corridors
 # both landings of each capacitor fall between the array rows' metal-4 tracks, which pass under it
-y_low = y0 + 5.2
-y_high = y_low + 7 * PITCH
+# at these heights, and each path's pair is centred within 0.6 um of the array
+y_low = y0 + 16.55
+y_high = y0 + 77.1
 for x, y, path, side, outward in ((left + 3.5, y_high, "a", "p", -1), (left + 3.5, y_low, "b", "p", -1),
                                   (-left - 3.5 - FEEDBACK, y_high, "b", "n", 1),
                                   (-left - 3.5 - FEEDBACK, y_low, "a", "n", 1)):

@@ -9,19 +9,19 @@ from draw import TRACK_PITCH, Drawing  # noqa: E402
 # the input pair is drawn as two halves each, crossed about the axis
 ROWS = {
     "tail": [
-        ("sinkp", "n", 20, 4, 4, "sinkp", "vbn", "vssa"),
+        ("sinkp", "n", 30, 4, 6, "sinkp", "vbn", "vssa"),
         ("cmp", "n", 10, 4, 2, "sinkp", "cmgate", "vssa"),
-        ("tail", "n", 40, 4, 8, "tail", "vbn", "vssa"),
+        ("tail", "n", 80, 4, 16, "tail", "vbn", "vssa"),
         ("cmn", "n", 10, 4, 2, "sinkn", "cmgate", "vssa"),
-        ("sinkn", "n", 20, 4, 4, "sinkn", "vbn", "vssa"),
+        ("sinkn", "n", 30, 4, 6, "sinkn", "vbn", "vssa"),
     ],
     "pair": [
-        ("ncasp", "n", 12, 0.5, 2, "outp", "vbnc", "sinkp"),
-        ("inp1", "n", 50, 1, 5, "foldn", "inp", "tail"),
-        ("inn1", "n", 50, 1, 5, "foldp", "inn", "tail"),
-        ("inn2", "n", 50, 1, 5, "foldp", "inn", "tail"),
-        ("inp2", "n", 50, 1, 5, "foldn", "inp", "tail"),
-        ("ncasn", "n", 12, 0.5, 2, "outn", "vbnc", "sinkn"),
+        ("ncasp", "n", 16, 0.5, 2, "outp", "vbnc", "sinkp"),
+        ("inp1", "n", 200, 1, 20, "foldn", "inp", "tail"),
+        ("inn1", "n", 200, 1, 20, "foldp", "inn", "tail"),
+        ("inn2", "n", 200, 1, 20, "foldp", "inn", "tail"),
+        ("inp2", "n", 200, 1, 20, "foldn", "inp", "tail"),
+        ("ncasn", "n", 16, 0.5, 2, "outn", "vbnc", "sinkn"),
         ("holdop1", "n", 0.6, 0.45, 1, "outp", "ph1", "refoutp"),
         ("holdon1", "n", 0.6, 0.45, 1, "outn", "ph1", "refoutn"),
         ("holdsp1", "n", 0.6, 0.45, 1, "cmsense", "ph1", "refsensep"),
@@ -40,10 +40,10 @@ ROWS = {
         ("inton2", "p", 1.2, 0.4, 1, "vcm", "ph2b", "refoutn"),
         ("intsp2", "p", 1.2, 0.4, 1, "vbn", "ph2b", "refsensep"),
         ("intsn2", "p", 1.2, 0.4, 1, "vbn", "ph2b", "refsensen"),
-        ("srcp", "p", 72, 2.5, 8, "foldp", "vbp", "vdda"),
-        ("casp", "p", 32, 0.5, 4, "outp", "vbpc", "foldp"),
-        ("casn", "p", 32, 0.5, 4, "outn", "vbpc", "foldn"),
-        ("srcn", "p", 72, 2.5, 8, "foldn", "vbp", "vdda"),
+        ("srcp", "p", 115.2, 2.5, 16, "foldp", "vbp", "vdda"),
+        ("casp", "p", 43.2, 0.5, 8, "outp", "vbpc", "foldp"),
+        ("casn", "p", 43.2, 0.5, 8, "outn", "vbpc", "foldn"),
+        ("srcn", "p", 115.2, 2.5, 16, "foldn", "vbp", "vdda"),
     ],
 }
 
