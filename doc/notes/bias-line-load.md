@@ -12,3 +12,7 @@ The int2 sources were made 86.4 um by 3 um (0.86 pF of gate each), and the input
 | first-cut ota2 (72 um by 2.5 um, 100 um2 pair) | 2.4 pF | 62.99 |
 
 The 65.74 ns is with the 480 um2 pair and 66.35 ns with a 400 um2 pair. The start-up row of mod_dc depends on the same lines and was not rerun with these sizes.
+
+With these sizes, the bias lines carry about 5 pF (vbp) and 6 pF (vbn) of OTA gate, against 3.3 pF and 2.9 pF in the first cut, and they were charged from 10 uA and 20 uA branches. The first 5.05 us of mod_dc (the deck that `signoff sim signoff/beltim.toml mod_dc` writes, stop time cut, schematic, all four corners and the four mismatch samples) then stopped with "Timestep too small ... trouble with node vcm" at 0.828 us in mismatch sample 4, and before the reference selection was put back to its first sizes also at ff_cold and in sample 1 (0.824 to 0.829 us). tools/newton_watch.sh on the sample-4 deck showed a non-finite result in a reset switch of int2B, with its iterates at 1e5 V, at the moment the int2 outputs rose from 0.28 V to 0.66 V within 30 ns: the int2 OTAs woke only late in the ramp, when the lines caught up, and the abrupt start drove the capacitive switch nodes into the run-away of doc/notes/mod-dc-timestep-nan.md.
+
+Every branch of the bias generator now carries twice its current at the same density (its output voltages unchanged, 50 uA more from the supply). The same eight decks, with only the bias cell changed and the stop time at 1.3 us, ran through the ramp at every corner and in every sample (ngspice outside signoff, schematic).
