@@ -29,26 +29,26 @@ EMPTY = {"a": (4, 6), "b": (7, 5)}
 
 # switches of one path, in the names of int1_path: name, a, b, enable, its complement, nmos and pmos width
 SWITCHES = [
-    ("sresetp", "topp", "vcm", "pse", "pseb", 2, 4),
-    ("ssump", "topp", "vgp", "pie", "pieb", 4, 8),
-    ("sresetn", "topn", "vcm", "pse", "pseb", 2, 4),
-    ("ssumn", "topn", "vgn", "pie", "pieb", 4, 8),
+    ("sresetp", "topp", "vcm", "pse", "pseb", 4, 8),
+    ("ssump", "topp", "vgp", "pie", "pieb", 8, 16),
+    ("sresetn", "topn", "vcm", "pse", "pseb", 4, 8),
+    ("ssumn", "topn", "vgn", "pie", "pieb", 8, 16),
     ("sinp", "samplep", "inp", "ps", "psb", 2, 4),
     ("sinn", "samplen", "inn", "ps", "psb", 2, 4),
-    ("srefpp", "samplep", "vrefp", "selp", "selpb", 2, 4),
-    ("srefnp", "samplep", "vrefn", "seln", "selnb", 2, 4),
-    ("srefnn", "samplen", "vrefn", "selp", "selpb", 2, 4),
-    ("srefpn", "samplen", "vrefp", "seln", "selnb", 2, 4),
-    ("scip", "crossinp", "inn", "pi", "pib", 2, 4),
-    ("scin", "crossinn", "inp", "pi", "pib", 2, 4),
+    ("srefpp", "samplep", "vrefp", "selp", "selpb", 4, 8),
+    ("srefnp", "samplep", "vrefn", "seln", "selnb", 4, 8),
+    ("srefnn", "samplen", "vrefn", "selp", "selpb", 4, 8),
+    ("srefpn", "samplen", "vrefp", "seln", "selnb", 4, 8),
+    ("scip", "crossinp", "inn", "pi", "pib", 4, 8),
+    ("scin", "crossinn", "inp", "pi", "pib", 4, 8),
     ("scresetp", "crossinp", "vcm", "ps", "psb", 2, 4),
     ("scresetn", "crossinn", "vcm", "ps", "psb", 2, 4),
     ("sdresetp", "crossdacp", "vcm", "ps", "psb", 2, 4),
     ("sdresetn", "crossdacn", "vcm", "ps", "psb", 2, 4),
-    ("sdrefpp", "crossdacp", "vrefp", "crossselp", "crossselpb", 2, 4),
-    ("sdrefnp", "crossdacp", "vrefn", "crossseln", "crossselnb", 2, 4),
-    ("sdrefnn", "crossdacn", "vrefn", "crossselp", "crossselpb", 2, 4),
-    ("sdrefpn", "crossdacn", "vrefp", "crossseln", "crossselnb", 2, 4),
+    ("sdrefpp", "crossdacp", "vrefp", "crossselp", "crossselpb", 4, 8),
+    ("sdrefnp", "crossdacp", "vrefn", "crossseln", "crossselnb", 4, 8),
+    ("sdrefnn", "crossdacn", "vrefn", "crossselp", "crossselpb", 4, 8),
+    ("sdrefpn", "crossdacn", "vrefp", "crossseln", "crossselnb", 4, 8),
     ("srp", "resonatorp", "x2n", "ps", "psb", 0.5, 1),
     ("srn", "resonatorn", "x2p", "ps", "psb", 0.5, 1),
     ("srresetp", "resonatorp", "vcm", "pi", "pib", 0.5, 1),
@@ -120,6 +120,15 @@ labels = ota.top_cell().shapes(ota.layer(10, 25))
 ota_pins = {shape.text.string: shape.text.y * ota.dbu for shape in labels.each()}
 fan = len(ota_pins) * RISER_PITCH + 1.0
 
+# fan-out columns from the ota's edge outwards, not in the order of the pins' heights: both
+# inputs and both cmfb columns get only supply or bias neighbours, because a clock beside
+# cmfb and a neighbour on one input alone turned the common-mode recovery into a slow
+# differential error
+FAN = ["vssa", "inp", "inn", "vdda", "cmgate", "vbnc", "cmsense", "vbpc", "vbn", "outp", "outn", "vcm",
+       "vbp", "ph1", "ph2", "ph1b", "ph2b"]
+if sorted(FAN) != sorted(ota_pins):
+    raise RuntimeError("the fan-out order does not list the ota's pins")
+
 # the otas move apart when the array and the feedback capacitors beside it are wider than both
 columns, rows = len(COLUMN_BRANCHES) + 4, len(ROW_PLATES) + 2
 x0 = -columns * PITCH / 2 + (PITCH - UNIT) / 2
@@ -129,7 +138,8 @@ for sign, path in ((1, "a"), (-1, "b")):
     drawing.top.insert(pya.DCellInstArray(ota_cell.cell_index(), trans))
 
     # ota pins fan out beyond its outer edge on metal 2, each to a column of its own
-    for index, (pin, y) in enumerate(sorted(ota_pins.items(), key=lambda item: item[1])):
+    for index, pin in enumerate(FAN):
+        y = ota_pins[pin]
         edge = sign * (x_ota + ota_box.left)
         column = edge - sign * (0.6 + index * RISER_PITCH)
         drawing.box(drawing.metal[2], column, y - 0.125, edge, y + 0.125)

@@ -9,11 +9,11 @@ from draw import TRACK_PITCH, Drawing  # noqa: E402
 # the input pair is drawn as two halves each, crossed about the axis
 ROWS = {
     "tail": [
-        ("sinkp", "n", 30, 4, 6, "sinkp", "vbn", "vssa"),
-        ("cmp", "n", 10, 4, 2, "sinkp", "cmgate", "vssa"),
+        ("sinkp", "n", 20, 4, 4, "sinkp", "vbn", "vssa"),
+        ("cmp", "n", 20, 4, 4, "sinkp", "cmgate", "vssa"),
         ("tail", "n", 80, 4, 16, "tail", "vbn", "vssa"),
-        ("cmn", "n", 10, 4, 2, "sinkn", "cmgate", "vssa"),
-        ("sinkn", "n", 30, 4, 6, "sinkn", "vbn", "vssa"),
+        ("cmn", "n", 20, 4, 4, "sinkn", "cmgate", "vssa"),
+        ("sinkn", "n", 20, 4, 4, "sinkn", "vbn", "vssa"),
     ],
     "pair": [
         ("ncasp", "n", 16, 0.5, 2, "outp", "vbnc", "sinkp"),
@@ -50,10 +50,10 @@ ROWS = {
 # capacitors: name, side in um, top plate, bottom plate
 CAPS = [
     ("loadp", 11.58, "outp", "vssa"),
-    ("sensep", 10.0, "outp", "cmsense"),
-    ("refp", 7.0, "refoutp", "refsensep"),
-    ("refn", 7.0, "refoutn", "refsensen"),
-    ("sensen", 10.0, "outn", "cmsense"),
+    ("sensep", 14.15, "outp", "cmsense"),
+    ("refp", 10.0, "refoutp", "refsensep"),
+    ("refn", 10.0, "refoutn", "refsensen"),
+    ("sensen", 14.15, "outn", "cmsense"),
     ("loadn", 11.58, "outn", "vssa"),
 ]
 

@@ -28,12 +28,13 @@ xncasp outp vbnc sinkp vssa sg13_hv_nmos w=16u l=0.5u ng=2
 xncasn outn vbnc sinkn vssa sg13_hv_nmos w=16u l=0.5u ng=2
 
 * nmos sinks
-* 60 uA on vbn, six units, 120 um2 for a 0.17 mV offset share
-xsinkp sinkp vbn vssa vssa sg13_hv_nmos w=30u l=4u ng=6
-xsinkn sinkn vbn vssa vssa sg13_hv_nmos w=30u l=4u ng=6
-* 20 uA under common-mode control, two units, so cmgate carries 0.24 pF of gate (0.09 mV share)
-xcmp sinkp cmgate vssa vssa sg13_hv_nmos w=10u l=4u ng=2
-xcmn sinkn cmgate vssa vssa sg13_hv_nmos w=10u l=4u ng=2
+* 40 uA on vbn, four units, 80 um2 for a 0.14 mV offset share
+xsinkp sinkp vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=4
+xsinkn sinkn vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=4
+* 40 uA under common-mode control, four units (0.48 pF on cmgate, 0.13 mV share): at 20 uA the
+* common-mode loop recovered in about 30 ns at ss_hot and its tail set the first integrator's settling
+xcmp sinkp cmgate vssa vssa sg13_hv_nmos w=20u l=4u ng=4
+xcmn sinkn cmgate vssa vssa sg13_hv_nmos w=20u l=4u ng=4
 
 * fixed load
 * 0.2 pF per side: the drawn pair adds about 0.18 pF of wiring on each output, and a
@@ -43,17 +44,19 @@ xloadp outp vssa cap_cmim w=11.58u l=11.58u
 xloadn outn vssa cap_cmim w=11.58u l=11.58u
 
 * common-mode sense
-* 150 fF each, twice the reference capacitor, against 0.24 pF on cmgate
-xsensep outp cmsense cap_cmim w=10u l=10u
-xsensen outn cmsense cap_cmim w=10u l=10u
+* 300 fF each, twice the reference capacitor, so the loop keeps about half its gain against
+* 0.48 pF of gate and the cell's wiring on cmgate
+xsensep outp cmsense cap_cmim w=14.15u l=14.15u
+xsensen outn cmsense cap_cmim w=14.15u l=14.15u
 
 * common-mode reference
-* 75 fF each, charged to vcm - vbn while integrating, shared with the sense capacitors while holding
-xrefp refoutp refsensep cap_cmim w=7u l=7u
-xrefn refoutn refsensen cap_cmim w=7u l=7u
+* 150 fF each, charged to vcm - vbn while integrating, shared with the sense capacitors while holding;
+* the larger share brings the loop's charge to its steady state in fewer clocks after start-up
+xrefp refoutp refsensep cap_cmim w=10u l=10u
+xrefn refoutn refsensen cap_cmim w=10u l=10u
 
 * reference switches, holding
-* minimum gates, 75 fF settles within 1 ns
+* minimum gates, 150 fF settles within 2 ns
 xholdop1 outp ph1 refoutp vssa sg13_hv_nmos w=0.6u l=0.45u
 xholdop2 outp ph1b refoutp vdda sg13_hv_pmos w=1.2u l=0.4u
 xholdon1 outn ph1 refoutn vssa sg13_hv_nmos w=0.6u l=0.45u
