@@ -9,7 +9,8 @@ reading of the plan against the specification added L1. W1 to W5 come from
 a reading of the first modulator on transistors, X1 to X5 from a review of the
 plan changed after it, and Y1 to Y4 from a review, by one reviewer who had only
 the specification and the changed plan, of the first-stage sizes that the k
-study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
+study asks for (doc/k_study.md). The change of Y1 to Y4 is built, with a
+second OTA cell for int2.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +30,8 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        moves the noise-transfer zeros into the band, and k = 15/16. The ideal
        loop then gives 66.5 dB.
      - The model's k study (doc/k_study.md, ideal SNDR against k) and the
-       sndr row of the model bench, missed by 0.14 to 0.41 dB at the present
-       sizes (doc/model.md).
+       sndr row of the model bench, 65.00, 65.13, 65.38 and 64.98 dB at the four corners in the
+       .ci/run of commit 69ef514 (model on schematic block figures).
    * - R2
      - high
      - x1 peaks at 1.65 to 1.8 V differential at -6 dBFS, over the 1.2 V row,
@@ -47,12 +48,12 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        capacitor carries the offset, so opposite offsets of 25 mV at k = 7/8
        give 41 dB and states of 6.6 V.
      - A 3-sigma OTA offset budget of 4 mV from input devices of about
-       100 um2, and k = 15/16.
+       100 um2, and k = 15/16. The k study later tightened it to 2 mV (X1).
      - mod_dc_mismatch (four fixed-seed mismatch samples of the whole
        modulator), and the k study with opposite 3-sigma offsets on both
-       stages (doc/k_study.md). The model bench takes the 3-sigma OTA
-       offset from a DC match analysis with the kit's mismatch figures, and
-       its state_swing row is met and its sndr row missed (doc/model.md).
+       stages (doc/k_study.md). The model bench takes the 3-sigma offset of
+       each OTA cell from a DC match analysis with the kit's mismatch
+       figures, and its state_swing and sndr rows are met (doc/model.md).
    * - R4
      - high
      - Phase margin was budgeted in the slowest configuration. The holding
@@ -131,10 +132,13 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
      - A drawn OTA has one sizing, so a first-stage current set by a
        parameter of the cell would fail LVS in int1_pair or fall back to the
        first cut's settling.
-     - All four OTAs are one cell at one current. The first stage's settling
-       was met by the input pair's shape, with no current added.
+     - One cell at one current for each stage: ota for both first-stage
+       integrators (drawn), and ota2 for both int2 (Y1). The first stage's
+       settling comes from its own cell's current and input pair.
      - int1_step on the extracted pair and ota_ac on the extracted OTA at
-       every corner, and power in mod_dc on the schematic.
+       every corner, and power in mod_dc on the schematic. ota2 is not drawn
+       (pending), so its two configurations in ota_ac and cmfb_ac run its
+       schematic.
    * - W2
      - high
      - One 200-clock mod_dc run takes 71 to 80 minutes with eight at once, and
@@ -169,10 +173,11 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        gains at 3 sigma, more than the budget's 0.1%.
      - The k study sweeps k with 3-sigma offsets of opposite sign on both
        stages and 3-sigma path mismatch.
-     - doc/k_study.md. At the present sizes (3.33 mV OTA offset, 31.25 fF
-       unit) k = 15/16 gives 63.80 dB and 1.189 V in the model, so the sndr
-       row is missed and the state_swing row met with 0.011 V to spare. The study's choice, k = 15/16 with a
-       2 mV offset and a 62.5 fF unit, is reviewed in Y1 to Y4 and not built.
+     - doc/k_study.md. At the first sizes (3.33 mV OTA offset, 31.25 fF
+       unit) k = 15/16 gave 63.80 dB and 1.189 V in the model. The study's
+       choice, k = 15/16 with a 2 mV offset and a 62.5 fF unit, is reviewed
+       in Y1 to Y4 and built, and the model bench reads 65.00, 65.13, 65.38 and 64.98 dB and
+       0.954 to 1.142 V in the .ci/run of commit 69ef514.
    * - X3
      - medium
      - cmfb_ac could not break the common-mode loop inside an extracted OTA.
@@ -193,7 +198,7 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        which lists its cells, runs the 200-clock deck and the model's
        parameter decks through the signoff header and netlist, and prints
        every mod_dc figure with model_error_pct. The model_agreement row
-       read 1.219% at tt (doc/model.md).
+       read 2.77% at tt in the .ci/run of commit 69ef514 (doc/model.md).
    * - Y1
      - high
      - With a 62.5 fF unit and 400 um2 input devices, the first integrator's
@@ -202,7 +207,11 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        bring the modulator to 5.6 mW at 3.3 V, over the 5 mW row.
      - A second OTA cell for int2 at the present current, with its own 400 um2
        pair, for about 4.4 mW.
-     - mod_dc power at tt and int1_step at ss_hot, once the sizes are built.
+     - mod_dc power at tt, 3.99 mW (schematic), and int1_step on the
+       extracted pair, 49.98, 71.01, 55.14 and 38.71 ns at tt, ss_hot,
+       ss_cold and ff_cold, both in the .ci/run of commit 69ef514. The first OTA runs at 80 uA a device, and its
+       common-mode loop had to be sped up to meet the row on the extracted
+       pair (doc/notes/int1-settling-62fF-unit.md).
    * - Y2
      - medium
      - With 0.93 pF of input gate capacitance the fastest configuration is the
@@ -210,7 +219,13 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        With the folding pole near 120 MHz the margin falls to about 53
        degrees.
      - A folding pole of at least about 150 MHz, budgeted before layout.
-     - ota_ac and cmfb_ac at every corner, once the sizes are built.
+     - ota_ac and cmfb_ac at every corner. The first-stage folding pole is
+       220 MHz at ss_hot (ota, schematic, the -45 degree point of its
+       transconductance with the outputs shorted, a run outside signoff),
+       and the worst margin is 77.66 degrees at ff_cold in
+       signoff/beltim.toml (schematic) and 78.01 degrees in signoff/ota.toml
+       (extracted OTA, ota2 schematic), both in the .ci/run of commit
+       69ef514.
    * - Y3
      - medium
      - The state row asks for 3-sigma offsets alone, and the k study's table
@@ -219,11 +234,18 @@ study asks for (doc/k_study.md). Y1 to Y4 name a change that is not built yet.
        mismatch.
      - state_swing is judged at both corners over more tone phases, and the
        states are rescaled through int2 if it stays over 1.1 V.
-     - The k study and the state_swing row (pending).
+     - The state_swing row of the model bench, which runs the offsets and
+       path mismatch together over three tone phases: 0.954 to 1.142 V in the
+       .ci/run of commit 69ef514. The 1.142 V at ss_hot is over the 1.1 V
+       target of this fix and under the 1.2 V row, and the states were not
+       rescaled through int2. The table of offsets alone in the k study is
+       unchanged.
    * - Y4
      - low
      - 2 mV at 3 sigma leaves 0.447 mV sigma for every device but the input
        pair (0.495 mV at 400 um2), which is tighter than "each share below the
        pair's".
      - The current devices together stay within 0.447 mV sigma.
-     - The OTA offset bench, 30 samples, once the sizes are built.
+     - The ota_offset and ota2_offset rows, 30 samples at tt (schematic):
+       1.70 mV for ota and 1.42 mV for ota2 in the .ci/run of commit 69ef514. The current devices
+       together come to about 0.3 mV sigma in both cells (doc/notes/ota-offset.md).

@@ -21,9 +21,10 @@ Phase 1 is CLK high and phase 2 is CLK low. Path A holds in phase 1 and integrat
 
 | block | file | content |
 | --- | --- | --- |
-| ota | spice/ota.spice | NMOS-input folded cascode with a 100 um by 1 um input pair, switched-capacitor CMFB, 0.2 pF fixed load per side, four instances; drawn |
-| bias | spice/bias.spice | four bias voltages from the 10 uA IBIAS |
-| int1_pair | spice/int1_pair.spice | both first-stage integrators, Cs1 = 0.5 pF as 16 units of 4.51 um square, 15-unit cross capacitors, Cf1 = 2 pF; drawn |
+| ota | spice/ota.spice | first-stage OTA: NMOS-input folded cascode with a 400 um by 1 um input pair at 80 uA a device, switched-capacitor CMFB with half of each sink under its control, 0.2 pF fixed load per side, two instances; drawn |
+| ota2 | spice/ota2.spice | int2's OTA: the same folded cascode with a 480 um by 1 um pair at 40 uA a device, two instances; not drawn (pending) |
+| bias | spice/bias.spice | four bias voltages from the 10 uA IBIAS, in 20 uA and 40 uA branches |
+| int1_pair | spice/int1_pair.spice | both first-stage integrators, Cs1 = 1 pF as 16 units of 62.5 fF (6.4 um square), 15-unit cross capacitors, Cf1 = 4 pF; drawn |
 | int2 | spice/int2.spice | second-stage integrator, Cf2 = 0.5 pF, two instances |
 | comparator | spice/comparator.spice | StrongARM with a NAND SR latch, two instances |
 | clkgen | spice/clkgen.spice | non-overlapping phases, early phases, strobes and drivers |
@@ -50,10 +51,10 @@ Two cells are drawn, each by a script that make runs into `build/layout/` (`make
 
 | cell | script | size | content |
 | --- | --- | --- | --- |
-| ota | layout/ota.py | 99.9 um by 63.8 um | a row of current sinks and the tail, a row of the input pair as a crossed quad with the nmos cascodes and CMFB switches, the channel, the pmos row, and the six capacitors |
-| int1_pair | layout/int1_pair.py | 294.8 um by 305.3 um | two OTA copies mirrored about the pair's axis, the switches and selection gates of both paths in rows under and over the channel, each pmos over its nmos, and the capacitor array with Cf1 beside it |
+| ota | layout/ota.py | 165.0 um by 64.6 um | a row of current sinks and the tail, a row of the input pair as a crossed quad with the nmos cascodes and CMFB switches, the channel, the pmos row, and the six capacitors |
+| int1_pair | layout/int1_pair.py | 426.6 um by 358.3 um | two OTA copies mirrored about the pair's axis, the switches and selection gates of both paths in rows under and over the channel, each pmos over its nmos, and the capacitor array with Cf1 beside it |
 
-The array holds the 184 first-stage units in 16 rows of 12 between a ring of dummy units, whose plates are tied to VSSA. Each row carries one top plate (path A or B, positive or negative side), in the row order Ap Bp Bn An An Bn Bp Ap twice, so that the rows of each plate have the array's centre as their centroid. Along each row the three branches alternate in the pattern s i d s i d d i s d i s (sample, cross input, cross DAC), which is symmetric about the upright axis. One cross input and one cross DAC unit of each plate stay empty, mirrored between the paths. The four Cf1 stand crossed about the array (A positive top left, A negative bottom right, B the other two), so that each path's pair of them has the array's centre. The top plates leave each row on a top-metal strip through a via slot to metal 4, on the side of their path, and both paths' wires are mirror images. In the extraction of the CI run of commit ae2c284 the wiring on the four top-plate nodes is 176 to 194 fF, on the four virtual grounds 116 to 135 fF and on the four outputs 163 to 182 fF. The virtual grounds pair up across the mirror with the sides exchanged (A positive with B negative, 116 fF, and A negative with B positive, 131 to 135 fF), since each OTA reaches one Cf1 beside it and one across the array.
+The array holds the 184 first-stage units in 16 rows of 12 between a ring of dummy units, whose plates are tied to VSSA. Each row carries one top plate (path A or B, positive or negative side), in the row order Ap Bp Bn An An Bn Bp Ap twice, so that the rows of each plate have the array's centre as their centroid. Along each row the three branches alternate in the pattern s i d s i d d i s d i s (sample, cross input, cross DAC), which is symmetric about the upright axis. One cross input and one cross DAC unit of each plate stay empty, mirrored between the paths. The four Cf1 stand crossed about the array (A positive top left, A negative bottom right, B the other two), so that each path's pair of them has the array's centre. The top plates leave each row on a top-metal strip through a via slot to metal 4, on the side of their path, and both paths' wires are mirror images. The array's units are 6.4 um square on an 8.1 um pitch and Cf1 is 51.57 um square. In the extraction of the `.ci/run` of commit 69ef514, counting each coupling capacitance on both of its nets, the wiring on the four top-plate nodes is 233 to 268 fF, on the four virtual grounds 206 to 240 fF and on the four outputs 206 to 281 fF. The OTA's pin fan-out keeps both inputs and both cmfb columns beside supply or bias columns only, because a clock line beside them coupled the common mode into the differential settling (doc/notes/int1-settling-62fF-unit.md).
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -94,46 +95,48 @@ The figures below come from the runs named in each table. "Extracted" figures si
 
 ### Drawn cells, extracted
 
-From `signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` in the `.ci/run` of commit 34ebe9f on a clean clone, on 2026-12-20 (the same figures as in the run of commit ae2c284). Both ended SIGNOFF PASS, with DRC and LVS passing on both cells and the planted layout fault caught.
+From `signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` in the `.ci/run` of commit 69ef514 on a clean clone, on 2026-12-21. Both ended SIGNOFF PASS, with DRC and LVS passing on both cells and the planted layout fault caught.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| ota_phase_margin, worst of four configurations | at least 55 deg | 81.75 | 83.38 | 82.21 | 80.42 |
-| ota_dc_gain (own row of ota.toml) | at least 50 dB | 75.38 | 73.03 | 75.45 | 77.16 |
-| cmfb_phase_margin (own row of ota.toml) | at least 55 deg | 88.94 | 89.08 | 88.84 | 88.83 |
-| int1_settling to 0.1% of the settled value | at most 80 ns | 56.06 | 79.02 | 60.79 | 44.17 |
+| ota_phase_margin, worst of four configurations | at least 55 deg | 79.56 | 80.7 | 79.19 | 78.01 |
+| ota_dc_gain (own row of ota.toml), worst of four | at least 50 dB | 79.0 | 76.6 | 79.2 | 80.74 |
+| cmfb_phase_margin (own row of ota.toml), worst of four | at least 55 deg | 87.19 | 87.3 | 87.22 | 87.01 |
+| int1_settling to 0.1% of the settled value | at most 80 ns | 49.98 | 71.01 | 55.14 | 38.71 |
 
-The extraction adds 636 fF of wiring to the OTA and 7.5 pF to the pair. The first run of the pair, with the OTA's fixed load at 0.25 pF, read 81.14 ns at ss_hot. A 0.15 pF load read 77.20 ns but stopped a mismatch sample of mod_dc in the supply ramp (doc/notes/mod-dc-sample-ramp.md), so the OTA has 0.2 pF (doc/notes/int1-settling-extracted.md). The planted layout fault ota_quad_drain (a drain of the crossed input quad on the wrong folding node) was caught by LVS.
+In signoff/ota.toml the two int1 configurations run the extracted OTA and the two int2 configurations the schematic of ota2, which is not drawn (pending). The extracted netlists hold 1.12 pF of wiring capacitance in the OTA and 10.6 pF in the pair, both OTA copies included. The first redraw at the 62.5 fF unit read 85 ns at ss_hot on the extracted pair, because the common-mode loop was slow at the doubled load and the fan-out coupled clock lines into one side of it. Half of each sink now sits under cmgate, the sense and reference capacitors are twice as large, and the fan-out keeps the inputs and cmfb columns clear of clocks (doc/notes/int1-settling-62fF-unit.md). The planted layout fault ota_quad_drain (a drain of the crossed input quad on the wrong folding node) was caught by LVS.
 
 ### Modulator and blocks, schematic
 
-From `signoff run signoff/beltim.toml` in the same `.ci/run` of commit 34ebe9f, schematic, with the final OTA (1 um input pair, 0.2 pF fixed load). mod_dc is the command bench `python3 -m model.mod_dc`, which runs the 200-clock deck and then the model (model_agreement).
+From `signoff run signoff/beltim.toml` in the same `.ci/run` of commit 69ef514, schematic, with the first stage on the 62.5 fF unit, ota in int1 and ota2 in int2. mod_dc is the command bench `python3 -m model.mod_dc`, which runs the 200-clock deck and then the model (model_agreement).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | tt, four mismatch samples |
 | --- | --- | --- | --- | --- | --- | --- |
-| ota_dc_gain | at least 50 dB | 75.38 | 73.03 | 75.56 | 77.15 | |
-| ota_phase_margin, worst of four configurations | at least 55 deg | 80.87 | 82.56 | 81.27 | 79.42 | |
-| cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.02 | 87.29 | 87.02 | 86.79 | |
-| int1_settling to 0.1% of the settled value | at most 80 ns | 46.92 | 66.13 | 51.71 | 35.93 | |
-| mod_dc_typical and mod_dc_corners, error of the mean | at most 1% FS at tt, 2% FS | 0.0 | 0.0 | 0.5556 | 0.0 | 0.5556 in each |
-| power | at most 5 mW at tt | 3.0188 | 2.7095 | 2.7015 | 3.3487 | 2.985 to 3.066 |
-| startup | at most 3 us | 0.7995 | 0.6995 | 0.5995 | 0.7995 | 0.7995 to 1.0995 |
-| model_agreement, x1A RMS model against transistors | at most 10% at tt | 1.219 | 3.065 | 2.899 | 3.144 | 1.09 to 20.4 |
-| x1 and x2 peak, differential (printed only) | | 0.869, 0.488 V | 0.800, 0.441 V | 0.806, 0.509 V | 0.912, 0.475 V | at most 0.920, 0.541 V |
+| ota_dc_gain, worst of four configurations | at least 50 dB | 79.0 | 76.6 | 79.2 | 80.73 | |
+| ota_phase_margin, worst of four configurations | at least 55 deg | 79.56 | 80.7 | 79.19 | 77.66 | |
+| cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.14 | 87.26 | 87.18 | 86.96 | |
+| int1_settling to 0.1% of the settled value | at most 80 ns | 43.4 | 62.42 | 49.04 | 33.22 | |
+| mod_dc_typical and mod_dc_corners, error of the mean | at most 1% FS at tt, 2% FS | 0.5556 | 0.0 | 0.0 | 0.0 | 0.0 to 0.5556 |
+| power | at most 5 mW at tt | 3.9876 | 3.5854 | 3.5791 | 4.4126 | 3.9477 to 4.0560 |
+| startup | at most 3 us | 1.0995 | 0.9995 | 0.7995 | 1.0995 | 0.9995 to 1.6995 |
+| model_agreement, x1A RMS model against transistors | at most 10% at tt | 2.770 | 0.768 | 0.964 | 2.422 | 4.651 to 15.665 |
+| x1 and x2 peak, differential (printed only) | | 0.893, 0.496 V | 0.812, 0.417 V | 0.824, 0.490 V | 0.947, 0.453 V | at most 1.002, 0.845 V |
+| ota_offset and ota2_offset (own rows), 3 sigma about the mean of 30 samples | at most 2 mV | 1.7035, 1.417 | | | | |
 
-model_agreement is judged at tt without mismatch, as the row says. The model runs without offsets, so in the mismatch samples, whose OTAs carry their own offsets, it reads up to 20.4% from the transistors. ota_offset, a row of the project's own, read 3.33 mV (3 sigma about the mean of 30 fixed-seed samples at tt, limit 4 mV), and the stretch rows comparator_decision (at most 1.672 ns), clock_gap (at least 4.614 ns) and sampling_skew (at most 0.0737 ns) were met in the same run. The blocks' short benches also ran at nine crossed corners outside CI (doc/crossed_corners.md). The datasheet (doc/datasheet.md) has every row of the run, with the output delays of DA and DB.
+model_agreement is judged at tt without mismatch, as the row says. The model runs without offsets, so in the mismatch samples, whose OTAs carry their own offsets, it reads up to 15.7% from the transistors. The stretch rows comparator_decision (at most 1.672 ns), clock_gap (at least 4.614 ns) and sampling_skew (at most 0.0737 ns) were met in the same run. The blocks' short benches ran at nine crossed corners outside CI with the first-cut sizes (doc/crossed_corners.md), and were not run again on the present sizes. The datasheet (doc/datasheet.md) has every row of the run, with the output delays of DA and DB.
 
 ### Behavioural model
 
-The model (doc/model.md) runs the two-path event equations with finite OTA gain, incomplete settling and slewing of the first integrator, 3-sigma OTA offsets on both stages, 3-sigma path mismatch, sampling skew and a sampled-noise estimate from kT/C and .noise. Its command bench, `model`, takes every parameter from ngspice runs of the blocks at the same corner, through the signoff header and netlist. From the `model` bench in the `.ci/run` of commit 34ebe9f (model, on schematic block figures):
+The model (doc/model.md) runs the two-path event equations with finite OTA gain, incomplete settling and slewing of the first integrator, the 3-sigma offsets of ota and ota2, 3-sigma path mismatch, sampling skew and a sampled-noise estimate from kT/C and .noise. Its command bench, `model`, takes every parameter from ngspice runs of the blocks at the same corner, through the signoff header and netlist. From the `model` bench in the `.ci/run` of commit 69ef514 (model, on schematic block figures):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| sndr | at least 64 dB | 63.76 | 63.86 | 63.81 | 63.59 |
-| state_swing | at most 1.2 V | 1.172 | 1.181 | 1.180 | 1.150 |
-| fold_rejection (stretch) | at least 40 dB | 67.10 | 55.89 | 68.95 | 62.92 |
+| sndr | at least 64 dB | 65.00 | 65.13 | 65.38 | 64.98 |
+| state_swing | at most 1.2 V | 0.954 | 1.142 | 0.999 | 1.035 |
+| sndr_stretch | at least 70 dB | 65.00 | 65.13 | 65.38 | 64.98 (missed, stretch) |
+| fold_rejection (stretch) | at least 40 dB | 65.58 | 56.49 | 67.11 | 65.22 |
 
-The bench's match analysis gives a 3-sigma OTA offset of 3.50 to 3.57 mV, and with it and the present 31.25 fF unit the SNDR row is missed at every corner (doc/notes/model-sndr.md). The k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`) chose a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. A review of that change found that four OTAs at the current its settling needs would take 5.6 mW, and it waits for a second OTA cell for int2 (doc/design_review.rst, Y1 to Y4). mod_dc is a command bench, `python3 -m model.mod_dc`, that runs the 200-clock deck and the model's parameter decks at the same corner and sample and prints model_error_pct: 1.219% at tt against the 10% row in the same run (model against schematic). The planted circuit fault int2_cross_x1_size (doc/model.md), which moves the state_swing row, was caught by the faults check of that run, with cross_dac_crossed and decim_pairs_swapped.
+The bench's match analysis gives 3-sigma offsets of 1.81 to 1.86 mV for ota and 1.62 to 1.70 mV for ota2. The sizes come from the k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`), which chose k = 15/16, a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. With the 31.25 fF unit and 3.5 mV offsets the same bench had read 63.59 to 63.86 dB (doc/notes/model-sndr.md). A review of the change found that four OTAs at the current its settling needs would take 5.6 mW, so int2 has a cell of its own at the first current (doc/design_review.rst, Y1 to Y4). The planted circuit fault int2_cross_x1_size (doc/model.md), which moves the state_swing row, is checked by the faults check of the CI run, with cross_dac_crossed and decim_pairs_swapped.
 
 ### Decimator
 
@@ -155,13 +158,13 @@ The slow corner is the kit's sg13g2_stdcell_slow_1p08V_125C and the fast one sg1
 
 ### Run time
 
-One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's parameter decks (35 to 66 s) and the model. In the `.ci/run` of commit 34ebe9f on a clean clone, eight at once on eight cores while the other benches waited, each run took, from its deck to its last figure:
+One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's parameter decks (46 to 100 s) and the model. In the `.ci/run` of commit 69ef514 on a clean clone, eight at once on eight cores while the other benches waited, each transistor run took:
 
 | run | tt | ss_hot | ss_cold | ff_cold | tt samples 1 to 4 |
 | --- | --- | --- | --- | --- | --- |
-| minutes | 82.6 | 78.1 | 83.4 | 86.4 | 80.1, 77.9, 78.4, 77.9 |
+| minutes | 83.7 | 79.5 | 83.3 | 88.7 | 79.8, 80.7, 79.6, 78.4 |
 
-The whole `.ci/run` took 5990 s (99.8 minutes) of the 120 allowed, of which the spec check of signoff/beltim.toml took 91 minutes and its faults check 6.6 minutes. The plan's budget is 40 minutes a run with eight at once (goal 25), and the specification aims at 30 minutes for CI, so both are missed. Looser solver tolerances end in a NaN in the Newton solution: an iterate runs away from a node held only by its capacitance, because the kit's PSP has no voltage limiting between Newton iterates and ngspice restarts a rejected step from its last iterate (doc/notes/mod-dc-timestep-nan.md). With a limiter of 1 V per iterate loaded into ngspice for a trial, chgtol 1e-13 cut the Newton iterations of the first 5 us by about 44%, which would bring a run near 45 minutes; that needs a PSP build with limiting or a simulator that restarts from the last accepted point, so no tolerance was relaxed. mod_dc runs on the schematics, because the extracted cells made it 1.48 times slower (doc/notes/mod-dc-extracted.md). Both stand on the pending list.
+The whole `.ci/run` took 6292 s (104.9 minutes) of the 120 allowed, of which the spec check of signoff/beltim.toml took 94 minutes and its faults check 9 minutes. The plan's budget is 40 minutes a run with eight at once (goal 25), and the specification aims at 30 minutes for CI, so both are missed. Looser solver tolerances end in a NaN in the Newton solution: an iterate runs away from a node held only by its capacitance, because the kit's PSP has no voltage limiting between Newton iterates and ngspice restarts a rejected step from its last iterate (doc/notes/mod-dc-timestep-nan.md). With a limiter of 1 V per iterate loaded into ngspice for a trial, chgtol 1e-13 cut the Newton iterations of the first 5 us by about 44%, which would bring a run near 45 minutes; that needs a PSP build with limiting or a simulator that restarts from the last accepted point, so no tolerance was relaxed. mod_dc runs on the schematics, because the extracted cells made it 1.48 times slower (doc/notes/mod-dc-extracted.md). Both stand on the pending list.
 
 ## Running it
 
@@ -185,4 +188,4 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 
 ## Status
 
-Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn OTA and first-stage pair with their configurations of kind analog, the behavioural model with every effect of the specification, its tone analysis, the k study and its command bench, the sinc3 decimator with its bench, reset test and flow, and four planted faults (cross_dac_crossed and int2_cross_x1_size in circuits, ota_quad_drain in the layout, decim_pairs_swapped in the logic). Not built yet: the sizes that the k study asks for. The datasheet is doc/datasheet.md. The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn first-stage OTA and first-stage pair with their configurations of kind analog, the behavioural model with every effect of the specification, its tone analysis, the k study and its command bench, the sinc3 decimator with its bench, reset test and flow, and four planted faults (cross_dac_crossed and int2_cross_x1_size in circuits, ota_quad_drain in the layout, decim_pairs_swapped in the logic). Not built yet: the layout of ota2. The datasheet is doc/datasheet.md. The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.

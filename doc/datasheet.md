@@ -19,8 +19,9 @@ Phase 1 is CLK high and phase 2 is CLK low. Path A samples the input at the end 
 
 | block | instances | content |
 | --- | --- | --- |
-| ota | 4 | NMOS-input folded cascode with switched-capacitor CMFB and a 0.2 pF fixed load per side, drawn |
-| int1_pair | 1 | both first-stage integrators, Cs1 = 0.5 pF as 16 units of 31.25 fF, 15-unit cross capacitors, Cf1 = 2 pF, in one common-centroid array, drawn |
+| ota | 2 | first-stage OTA, NMOS-input folded cascode with switched-capacitor CMFB and a 0.2 pF fixed load per side, drawn |
+| ota2 | 2 | int2's OTA, the same folded cascode at half the input current, not drawn |
+| int1_pair | 1 | both first-stage integrators, Cs1 = 1 pF as 16 units of 62.5 fF, 15-unit cross capacitors, Cf1 = 4 pF, in one common-centroid array, drawn |
 | int2 | 2 | second-stage integrator, Cf2 = 0.5 pF |
 | comparator | 2 | StrongARM with a NAND SR latch |
 | clkgen | 1 | non-overlapping phases, early phases for bottom-plate sampling, strobes and switch drivers |
@@ -59,7 +60,7 @@ The decimator's pins are clk, rst_n, da, db, word[13:0] and valid (README.md, De
 
 VCM, the references and the input must not rise ahead of VDDA, because the junctions of the switches conduct into an unpowered VDDA. The benches ramp all of them with VDDA over 1 us.
 
-The clock's duty cycle sets the distance between the two paths' sampling instants. A duty-cycle error d moves the falling edge by d times the 200 ns period (1% is 2 ns), and that is a sampling skew between the paths. A skew t folds a tone at f near 5 MHz into the band at about 20 log10(pi f t) below the tone, so the 40 dB fold rejection of the stretch row needs t below 0.64 ns. The duty cycle must therefore stay within 50 +/- 0.2% (0.4 ns), which leaves 0.2 ns for the clock generator's own skew (the sampling_skew row). The in-band rows do not depend on it, because a skew folds an in-band tone to near 5 MHz, out of the band. The settling of the first integrator sets a wider limit: each phase must hold its settling time (79.02 ns at ss_hot on the extracted pair) plus the 4 ns gap, which a duty cycle of 42% to 58% still gives. Both limits are worked out from those figures and were not simulated at another duty cycle.
+The clock's duty cycle sets the distance between the two paths' sampling instants. A duty-cycle error d moves the falling edge by d times the 200 ns period (1% is 2 ns), and that is a sampling skew between the paths. A skew t folds a tone at f near 5 MHz into the band at about 20 log10(pi f t) below the tone, so the 40 dB fold rejection of the stretch row needs t below 0.64 ns. The duty cycle must therefore stay within 50 +/- 0.2% (0.4 ns), which leaves 0.2 ns for the clock generator's own skew (the sampling_skew row). The in-band rows do not depend on it, because a skew folds an in-band tone to near 5 MHz, out of the band. The settling of the first integrator sets a wider limit: each phase must hold its settling time (71.01 ns at ss_hot on the extracted pair) plus the 4 ns gap, which a duty cycle of 38% to 62% still gives. Both limits are worked out from those figures and were not simulated at another duty cycle.
 
 ## Timing
 
@@ -67,13 +68,13 @@ DA changes after the rising CLK edge, when comparator A has decided at the end o
 
 | corner | DA after the rising edge, ns | DB after the falling edge, ns |
 | --- | --- | --- |
-| tt | 3.076 to 3.465 | 3.061 to 3.495 |
-| ss_hot | 4.610 to 5.112 | 4.526 to 5.113 |
-| ss_cold | 3.178 to 3.489 | 3.160 to 3.556 |
-| ff_cold | 2.251 to 2.579 | 2.262 to 2.523 |
-| tt, four mismatch samples | 3.082 to 3.474 | 3.048 to 3.465 |
+| tt | 3.088 to 3.609 | 3.058 to 3.453 |
+| ss_hot | 4.621 to 5.231 | 4.540 to 5.067 |
+| ss_cold | 3.187 to 3.480 | 3.164 to 3.591 |
+| ff_cold | 2.260 to 2.590 | 2.267 to 2.584 |
+| tt, four mismatch samples | 3.066 to 3.585 | 3.056 to 3.479 |
 
-From mod_dc in the `.ci/run` of commit 34ebe9f (schematic). DA is therefore valid from 5.2 ns after one rising edge to 2.2 ns after the next, and DB likewise about the falling edges. At a 50% duty cycle a receiver that takes DA on the falling edge sees at least 94.8 ns of setup and 102.2 ns of hold, and the same holds for DB on the rising edge, less the skew between CLK at the receiver and at beltim and the delay of the level shifter in the chip.
+From mod_dc in the `.ci/run` of commit 69ef514 (schematic). DA is therefore valid from 5.3 ns after one rising edge to 2.2 ns after the next, and DB likewise about the falling edges. At a 50% duty cycle a receiver that takes DA on the falling edge sees at least 94.7 ns of setup and 102.2 ns of hold, and the same holds for DB on the rising edge, less the skew between CLK at the receiver and at beltim and the delay of the level shifter in the chip.
 
 A receiver that takes DA on the falling edge and DB on the rising edge, as the decimator does, has about half a clock of setup and half a clock plus the least delay of hold on each bit. A receiver that takes DA on the rising edge instead pairs each DB with the next DA, which is the fault that the decimator bench's late-clock case is there to catch.
 
@@ -87,24 +88,24 @@ Each figure names its source: the model, the schematic, the extracted layout, th
 
 <!-- characteristics: written by doc/characteristics.py -->
 
-From the `.ci/run` of commit 34ebe9f on a clean clone, on 2026-12-20 (values.csv of `signoff run` on signoff/beltim.toml, signoff/ota.toml and signoff/int1_pair.toml).
+From the .ci/run of commit 69ef514 on a clean clone, 2026-12-21.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | mismatch samples | source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ota_dc_gain (beltim) | at least 50 dB | 75.38 | 73.03 | 75.56 | 77.15 |  | schematic |
-| ota_phase_margin (beltim) | at least 55 deg | 80.87 | 82.56 | 81.27 | 79.42 |  | schematic |
-| cmfb_phase_margin (beltim) | at least 55 deg | 87.02 | 87.29 | 87.02 | 86.79 |  | schematic |
-| int1_settling (beltim) | at most 80 ns | 46.92 | 66.13 | 51.71 | 35.93 |  | schematic |
-| mod_dc_typical (beltim) | at most 1 % FS | 0 |  |  |  |  | schematic |
-| mod_dc_corners (beltim) | at most 2 % FS | 0 | 0 | 0.5556 | 0 |  | schematic |
-| mod_dc_mismatch (beltim) | at most 2 % FS |  |  |  |  | 0.5556 to 0.5556 | schematic |
-| power (beltim) | at most 5 mW | 3.019 |  |  |  |  | schematic |
-| startup (beltim) | at most 3 us | 0.7995 | 0.6995 | 0.5995 | 0.7995 |  | schematic |
-| sndr (beltim) | at least 64 dB | 63.76 | 63.86 | 63.81 | 63.59 |  | model |
-| state_swing (beltim) | at most 1.2 V | 1.172 | 1.181 | 1.18 | 1.15 |  | model |
-| sndr_stretch (beltim) | at least 70 dB (stretch) | 63.76 | 63.86 | 63.81 | 63.59 |  | model |
-| fold_rejection (beltim) | at least 40 dB (stretch) | 67.1 | 55.89 | 68.95 | 62.92 |  | model |
-| model_agreement (beltim) | at most 10 % | 1.219 |  |  |  |  | model against schematic |
+| ota_dc_gain (beltim) | at least 50 dB | 79 | 76.6 | 79.2 | 80.73 |  | schematic |
+| ota_phase_margin (beltim) | at least 55 deg | 79.56 | 80.7 | 79.19 | 77.66 |  | schematic |
+| cmfb_phase_margin (beltim) | at least 55 deg | 87.14 | 87.26 | 87.18 | 86.96 |  | schematic |
+| int1_settling (beltim) | at most 80 ns | 43.4 | 62.42 | 49.04 | 33.22 |  | schematic |
+| mod_dc_typical (beltim) | at most 1 % FS | 0.5556 |  |  |  |  | schematic |
+| mod_dc_corners (beltim) | at most 2 % FS | 0.5556 | 0 | 0 | 0 |  | schematic |
+| mod_dc_mismatch (beltim) | at most 2 % FS |  |  |  |  | 0 to 0.5556 | schematic |
+| power (beltim) | at most 5 mW | 3.988 |  |  |  |  | schematic |
+| startup (beltim) | at most 3 us | 1.099 | 0.9995 | 0.7995 | 1.099 |  | schematic |
+| sndr (beltim) | at least 64 dB | 65 | 65.13 | 65.38 | 64.98 |  | model |
+| state_swing (beltim) | at most 1.2 V | 0.9543 | 1.142 | 0.9987 | 1.035 |  | model |
+| sndr_stretch (beltim) | at least 70 dB (stretch) | 65 | 65.13 | 65.38 | 64.98 |  | model |
+| fold_rejection (beltim) | at least 40 dB (stretch) | 65.58 | 56.49 | 67.11 | 65.22 |  | model |
+| model_agreement (beltim) | at most 10 % | 2.77 |  |  |  |  | model against schematic |
 | decimator_bench (beltim) | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | decimator_bench_compared (beltim) | at least 100 | 360 |  |  |  |  | RTL in Icarus |
 | decimator_reset (beltim) | at most 0 | 0 |  |  |  |  | RTL in Icarus |
@@ -117,16 +118,17 @@ From the `.ci/run` of commit 34ebe9f on a clean clone, on 2026-12-20 (values.csv
 | comparator_decision (beltim) | at most 3 ns (stretch) | 1.081 | 1.672 | 1.091 | 0.7808 |  | schematic |
 | clock_gap (beltim) | at least 4 ns (stretch) | 6.404 | 9.463 | 6.393 | 4.614 |  | schematic |
 | sampling_skew (beltim) | at most 0.2 ns (stretch) | 0.01316 | 0.07366 | 0.004417 | 0.01841 |  | schematic |
-| ota_offset (beltim) | at most 4 mV, 3sigma of 30 samples |  |  |  |  | -3.057 to 3.33 | schematic |
+| ota_offset (beltim) | at most 2 mV, 3sigma of 30 samples |  |  |  |  | -1.602 to 1.703 | schematic |
+| ota2_offset (beltim) | at most 2 mV, 3sigma of 30 samples |  |  |  |  | -1.792 to 1.417 | schematic |
 | branch_signs (beltim) | at most 0 | 0 |  |  |  |  | schematic |
-| ota_phase_margin (ota) | at least 55 deg | 81.75 | 83.38 | 82.21 | 80.42 |  | extracted |
-| ota_dc_gain (ota) | at least 50 dB | 75.38 | 73.03 | 75.45 | 77.16 |  | extracted |
-| cmfb_phase_margin (ota) | at least 55 deg | 88.94 | 89.08 | 88.84 | 88.83 |  | extracted |
-| int1_settling (int1_pair) | at most 80 ns | 56.06 | 79.02 | 60.79 | 44.17 |  | extracted |
+| ota_phase_margin (ota) | at least 55 deg | 79.56 | 80.7 | 79.19 | 78.01 |  | extracted |
+| ota_dc_gain (ota) | at least 50 dB | 79 | 76.6 | 79.2 | 80.74 |  | extracted |
+| cmfb_phase_margin (ota) | at least 55 deg | 87.19 | 87.3 | 87.22 | 87.01 |  | extracted |
+| int1_settling (int1_pair) | at most 80 ns | 49.98 | 71.01 | 55.14 | 38.71 |  | extracted |
 
 <!-- end of characteristics -->
 
-The sndr row is not met. The model, with the 3.50 to 3.57 mV 3-sigma OTA offset of its match analysis and the 31.25 fF unit, gives 63.59 to 63.86 dB against 64 dB, and 64.58 dB at tt with the offsets set to zero (doc/notes/model-sndr.md). A larger unit and a smaller offset, which need a second OTA cell for the second stage to stay within the power row, are not built. The whole modulator's rows come from the schematics, with the wire estimates, because mod_dc on the extracted cells took 1.48 times as long (doc/notes/mod-dc-extracted.md). model_agreement is judged at tt without mismatch, where the model and the transistors both run without offsets. In the four mismatch samples of the same run the model, which keeps zero offsets there, reads 1.09% to 20.4% from the transistors.
+Every locked row is met. The model takes the 3-sigma offsets of its match analysis (1.81 to 1.86 mV for ota, 1.62 to 1.70 mV for ota2) and 3-sigma path mismatch of the 62.5 fF unit. The rows of ota in signoff/ota.toml are the worst of four configurations, of which the two of int1 run the extracted OTA and the two of int2 the schematic of ota2, which is not drawn. The whole modulator's rows come from the schematics, with the wire estimates, because mod_dc on the extracted cells took 1.48 times as long (doc/notes/mod-dc-extracted.md). model_agreement is judged at tt without mismatch, where the model and the transistors both run without offsets. In the four mismatch samples of the same run the model, which keeps zero offsets there, reads 4.65% to 15.67% from the transistors.
 
 ## Curves
 
@@ -144,4 +146,4 @@ The model curves come from the ideal event equations at k = 15/16 over 32,768 pa
 
 ![int1_pair layout](int1_pair_layout.png)
 
-The OTA (99.9 um by 63.8 um) and int1_pair (294.8 um by 305.3 um) are drawn. int1_pair holds two mirrored OTA copies, the switches and selection gates of both paths, and the 184 first-stage units in a common-centroid array with a dummy ring and Cf1 crossed about its centre. The second stages, comparators, clock generator and bias are not drawn, and the modulator's rows are simulated on their schematics with estimated wire loads.
+The first-stage OTA (165.0 um by 64.6 um) and int1_pair (426.6 um by 358.3 um) are drawn. int1_pair holds two mirrored OTA copies, the switches and selection gates of both paths, and the 184 first-stage units of 62.5 fF in a common-centroid array with a dummy ring and Cf1 crossed about its centre. int2's OTA (ota2), the second stages, comparators, clock generator and bias are not drawn, and the modulator's rows are simulated on their schematics with estimated wire loads.

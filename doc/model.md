@@ -46,35 +46,33 @@ A simulation that fails (an ngspice error, a fall-back to a transient operating 
 
 ## Results
 
-From `signoff sim signoff/beltim.toml model --corner CORNER --samples 0` for each corner, schematic blocks, on 2026-12-21, with the first stage on the 62.5 fF unit and ota2 still a copy of ota. One corner ran at a time, tt beside a 30-clock mod_dc run. Every figure below the block figures is from the model.
+From the model bench in the `.ci/run` of commit 69ef514 on a clean clone (`signoff run signoff/beltim.toml`, schematic blocks), with the first stage on the 62.5 fF unit, ota for int1 and ota2 for int2. Every figure below the block figures is from the model.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
-| ota DC gain, dB (`ota_gain_db`) | 75.38 | 73.03 | 75.56 | 77.15 |
-| ota2 DC gain, dB (`ota2_gain_db`) | 75.38 | 73.03 | 75.56 | 77.15 |
-| tau of the first integrator, ns | 8.62 | 14.15 | 9.53 | 6.01 |
-| slew rate, V/us | 606 | 398 | 537 | 717 |
+| ota DC gain, dB (`ota_gain_db`) | 78.99 | 76.60 | 79.20 | 80.73 |
+| ota2 DC gain, dB (`ota2_gain_db`) | 80.31 | 77.61 | 80.86 | 82.32 |
+| tau of the first integrator, ns | 4.29 | 7.02 | 4.86 | 3.00 |
+| slew rate, V/us | 514 | 355 | 474 | 565 |
 | integrating window, ns | 92.54 | 88.89 | 92.61 | 94.62 |
 | sampling skew, ps | 12.8 | 73.3 | 3.9 | -18.5 |
-| 3-sigma ota offset, mV (`offset_3sigma_mv`) | 3.53 | 3.57 | 3.50 | 3.53 |
-| 3-sigma ota2 offset, mV (`offset2_3sigma_mv`) | 3.53 | 3.57 | 3.50 | 3.53 |
-| noise on x1 per update, uV rms | 61.0 | 65.7 | 50.8 | 57.6 |
-| noise over kT/C | 2.47 | 2.39 | 2.43 | 2.56 |
-| sndr_db (row: at least 64) | 64.21 | 64.43 | 64.41 | 64.15 |
-| state_max_v (row: at most 1.2) | 1.176 | 1.174 | 1.137 | 1.157 |
-| fold_rejection_db (stretch: at least 40) | 68.54 | 56.33 | 72.03 | 66.67 |
-| parameter decks, s | 66 | 45 | 81 | 57 |
-| loop, s | 46 | 36 | 43 | 39 |
+| 3-sigma ota offset, mV (`offset_3sigma_mv`) | 1.84 | 1.86 | 1.81 | 1.86 |
+| 3-sigma ota2 offset, mV (`offset2_3sigma_mv`) | 1.67 | 1.70 | 1.62 | 1.67 |
+| noise on x1 per update, uV rms | 62.2 | 67.2 | 51.9 | 59.0 |
+| noise over kT/C | 2.57 | 2.49 | 2.54 | 2.68 |
+| sndr_db (row: at least 64) | 65.00 | 65.13 | 65.38 | 64.98 |
+| state_max_v (row: at most 1.2) | 0.954 | 1.142 | 0.999 | 1.035 |
+| fold_rejection_db (stretch: at least 40) | 65.58 | 56.49 | 67.11 | 65.22 |
+| parameter decks, s | 58 | 58 | 71 | 78 |
+| loop, s | 42 | 32 | 38 | 45 |
 
-The whole bench took 1 min 55 s at tt, and the match2 deck 7 s of it. ota2 is still a copy of ota, and its gain and offset agree with those of ota in every printed digit. The int2 deck thus gives the same DC operating point and gain as the int1 deck, as it must, because neither depends on the capacitors around the OTA. At tt the worst sign pattern is the int2 offset against int1 with mismatch sign +1 (64.21 dB), against 64.39 to 64.57 dB for the other three.
-
-The match analysis gives 3.53 mV at tt, against 3.33 mV from 30 fixed-seed mismatch samples of the offset bench. The largest shares, in both cells, are the input pair's delvto (0.71 mV each at one sigma) and the nmos sinks' delvto (0.23 mV each).
+The match analysis gives 1.84 mV for ota at tt, against 1.70 mV from 30 fixed-seed mismatch samples of the offset bench in the same run, and 1.67 mV for ota2 against 1.42 mV.
 
 With the first stage on the 31.25 fF unit (Cs1 = 0.5 pF, Cf1 = 2 pF) and one OTA for both stages, the same command on 2026-12-20 (three corners at once, ff_cold alone) gave tau = 4.82 ns, 87.6 uV of noise and 63.76 dB at tt, and SNDR from 63.59 to 63.86 dB over the four corners, so the row was missed by 0.14 to 0.41 dB (doc/notes/model-sndr.md). The figures move by about 0.1 dB and 0.02 V between runs whose parameters differ in the fourth digit, because every bit stream changes with them.
 
 ## Planted fault
 
-The fault int2_cross_x1_size (`tests/faults/int2_cross_x1_size.patch`) draws the cross x1 capacitors of int2 at the size of the own x1 capacitors, 12.857 um square instead of 12.447 um. The second stage's cross weight is then 1 instead of k, the difference between the paths is no longer held by it, and the 3-sigma offsets run the states away. Its entry in `signoff/beltim.toml` fails the state_swing row. On a patched copy of the 31.25 fF first stage the model bench gave a largest state of 63.84 V at tt, 49.42 V at ss_hot, 64.67 V at ss_cold and 78.31 V at ff_cold, against 1.150 to 1.181 V without the fault, and an SNDR of 61.3 to 61.7 dB.
+The fault int2_cross_x1_size (`tests/faults/int2_cross_x1_size.patch`) draws the cross x1 capacitors of int2 at the size of the own x1 capacitors, 12.857 um square instead of 12.447 um. The second stage's cross weight is then 1 instead of k, the difference between the paths is no longer held by it, and the 3-sigma offsets run the states away. Its entry in `signoff/beltim.toml` fails the state_swing row. On a patched copy of the 31.25 fF first stage the model bench gave a largest state of 63.84 V at tt, 49.42 V at ss_hot, 64.67 V at ss_cold and 78.31 V at ff_cold, against 1.150 to 1.181 V without the fault, and an SNDR of 61.3 to 61.7 dB. On the 62.5 fF first stage with the resized cells, `signoff sim signoff/beltim.toml model --corner tt --samples 0` on a patched copy gave 47.65 V.
 
 The faults check of signoff runs every row of the clean copy, the 200-clock mod_dc runs among them, before it compares, so `signoff run signoff/beltim.toml --only faults` with this fault takes as long as the whole modulator's runs. Its patched runs at tt, ss_hot and ff_cold gave the figures above. Its run at ss_cold stopped on a fault of the bench itself, a printed value split by an ngspice message that landed inside its line, which is mended (the bench now keeps ngspice's messages in a file of their own), and the ss_cold figure is from `signoff sim signoff/beltim.toml model --corner ss_cold` on the patched copy. The faults check itself has not finished with this fault.
 
@@ -84,4 +82,4 @@ mod_dc is a command bench, `python3 -m model.mod_dc`, that lists the leaf cells 
 
 At tt, `signoff sim` on a copy of the configuration with this bench (schematic, run before the bench entered `signoff/beltim.toml`) gave a transistor x1A of 0.25730 V rms and a model x1A of 0.25416 V rms, so model_error_pct = 1.219% against the 10% row. The parameter decks took 52.7 s of the run. Over the first 30 clocks alone (`tests/cases/mod_dc_30clocks.sp`) the same command read 22.6%, because the transistor run's paths leave the supply ramp with unequal states while the model starts both from zero, and the first 20 clocks are dropped for that reason.
 
-With the first stage on the 62.5 fF unit and the int2 parameters taken from ota2, the 200-clock run has not been repeated. `signoff sim` at tt on a copy of the configuration whose mod_dc command reads `python3 -m model.mod_dc --deck tests/cases/mod_dc_30clocks.sp --clocks 30` (schematic, on 2026-12-21) ran every parameter deck in 69.6 s and read a model x1A of 0.23188 V rms against 0.25295 V rms from the transistors over clocks 21 to 30, so model_error_pct = 8.33%. The whole run took 15 min 15 s.
+With the first stage on the 62.5 fF unit and the int2 parameters taken from ota2, the mod_dc runs of the `.ci/run` of commit 69ef514 (schematic) read model_error_pct = 2.77% at tt (model x1A 0.25918 V rms against 0.25219 V rms from the transistors), 0.768% at ss_hot, 0.964% at ss_cold and 2.422% at ff_cold, and 4.65% to 15.67% in the four mismatch samples, where the model keeps zero offsets. Over the first 30 clocks alone the same command read 8.33% at tt in a run before the OTAs were resized, for the reason above.

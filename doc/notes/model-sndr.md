@@ -6,4 +6,4 @@ The loss comes from the untrimmed OTA offsets. The bench's match analysis gives 
 
 This is the case that the k study predicted (doc/notes/k-study-offset-budget.md, 63.80 dB at 3.33 mV in the ideal event equations). The fix is the k study's choice, a 62.5 fF unit and a 2 mV 3-sigma offset, which needs a second OTA cell for int2 to stay within the power row (doc/design_review.rst, Y1 to Y4).
 
-The first stage is now on the 62.5 fF unit and int2 has its own cell, ota2. With ota2 still a copy of ota, so at the same 3.50 to 3.57 mV offset on both stages, the model bench (`signoff sim signoff/beltim.toml model --corner CORNER --samples 0`, model on schematic block figures) gives 64.21 dB at tt, 64.43 dB at ss_hot, 64.41 dB at ss_cold and 64.15 dB at ff_cold, and the row is met by 0.15 to 0.43 dB. The larger input pairs that bring the offset toward 2 mV are not yet in these figures.
+The first stage is now on the 62.5 fF unit, int2 has its own cell, ota2, and both cells have larger input pairs (doc/notes/ota-offset.md). While ota2 was still a copy of the first-cut ota, at the same 3.50 to 3.57 mV offset on both stages, the model bench (`signoff sim signoff/beltim.toml model --corner CORNER --samples 0`, model on schematic block figures) gave 64.15 to 64.43 dB over the four corners. With the resized cells, at 1.81 to 1.86 mV (ota) and 1.62 to 1.70 mV (ota2), the model bench in the `.ci/run` of commit 69ef514 read 65.00, 65.13, 65.38 and 64.98 dB at tt, ss_hot, ss_cold and ff_cold, and the row is met.

@@ -33,3 +33,5 @@ The shares below are one-sigma estimates from operating points of the same bench
 | nmos sinks on cmgate | 0.09 | 0.14 |
 | current devices together | 0.30 | 0.28 |
 | all, root sum of squares | 0.61 | 0.56 |
+
+The share table above is for ota's first split of its sinks, 60 uA on vbn and 20 uA on cmgate. The common-mode loop of the first stage later needed half of each sink under cmgate (int1-settling-62fF-unit.md), so each half is now 20 um by 4 um. The same bench then read 1.703 mV at 3 sigma for ota (sigma 0.551 mV) and 1.418 mV for ota2, on the schematic with the first bias generator; the shares were not estimated again for that split.
