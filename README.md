@@ -136,7 +136,7 @@ The model (doc/model.md) runs the two-path event equations with finite OTA gain,
 | sndr_stretch | at least 70 dB | 65.00 | 65.13 | 65.38 | 64.98 (missed, stretch) |
 | fold_rejection (stretch) | at least 40 dB | 65.58 | 56.49 | 67.11 | 65.22 |
 
-The bench's match analysis gives 3-sigma offsets of 1.81 to 1.86 mV for ota and 1.62 to 1.70 mV for ota2. The sizes come from the k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`), which chose k = 15/16, a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. With the 31.25 fF unit and 3.5 mV offsets the same bench had read 63.59 to 63.86 dB (doc/notes/model-sndr.md). A review of the change found that four OTAs at the current its settling needs would take 5.6 mW, so int2 has a cell of its own at the first current (doc/design_review.rst, Y1 to Y4). The planted circuit fault int2_cross_x1_size (doc/model.md), which moves the state_swing row, was caught by the faults check of the `.ci/run` of commit 69ef514, with cross_dac_crossed and decim_pairs_swapped.
+The bench's match analysis gives 3-sigma offsets of 1.81 to 1.86 mV for ota and 1.62 to 1.70 mV for ota2. The sizes come from the k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`), which chose k = 15/16, a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. With the 31.25 fF unit and 3.5 mV offsets the same bench had read 63.59 to 63.86 dB in the `.ci/run` of commit 34ebe9f (model, on schematic block figures; doc/notes/model-sndr.md). A review of the change found that four OTAs at the current its settling needs would take 5.6 mW, so int2 has a cell of its own at the first current (doc/design_review.rst, Y1 to Y4). The planted circuit fault int2_cross_x1_size (doc/model.md), which moves the state_swing row, was caught by the faults check of the `.ci/run` of commit 69ef514, with cross_dac_crossed and decim_pairs_swapped.
 
 ### Decimator
 
