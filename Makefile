@@ -5,12 +5,13 @@ PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUTS := build/layout/ota.gds build/layout/int1_pair.gds
 LVS_NETLISTS := build/lvs/ota.spice build/lvs/int1_pair.spice build/lvs/dacsel.spice
+MERGED := build/merged/ota.spice build/merged/int1_pair.spice
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup layout plots run test sim pytest branch-sign crossed decim-bench decim-reset decim-flow clean
+.PHONY: all setup tools layout merged plots run test sim pytest branch-sign crossed decim-bench decim-reset decim-flow clean
 
 all: test
 
@@ -20,6 +21,13 @@ setup:
 	done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# the newton limiter that tools/newton_limit.sh preloads into ngspice
+tools: build/tools/newton_limit.so
+
+build/tools/newton_limit.so: tools/newton_limit.c
+	@mkdir -p build/tools
+	gcc -O2 -Wall -shared -fPIC -o $@ $< -ldl -lm
 
 # drawn cells, each from its own script, and the schematics that LVS compares them with,
 # which are the simulated ones without their wire estimates
@@ -33,6 +41,16 @@ build/layout/%.gds: layout/%.py layout/draw.py
 	$(KLAYOUT) -r $<
 
 build/layout/int1_pair.gds: build/layout/ota.gds
+
+# Magic's flat netlists of the drawn cells, and the same with the fingers of each
+# transistor merged into one device, which simulates faster
+merged: $(MERGED)
+
+build/extracted/%.spice: build/layout/%.gds $(LVS_NETLISTS) signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< $@
 
 # committed pictures of the drawn cells, and the datasheet's curves from the model
 # and from the runs that make test leaves in build/signoff
@@ -54,13 +72,13 @@ run: setup
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pytest:
+pytest: tools
 	$(PYTHON) -m pytest -q tests
 
 # the drawn cells' configurations run beside the modulator's, which takes longest, and
 # their logs follow its own; the last lines are the three verdicts, and the target fails
 # when any of them fails
-test: setup layout pytest
+test: setup layout merged pytest
 	@mkdir -p build/test; status=0; \
 	for name in $(DRAWN); do \
 	  ( signoff run signoff/$$name.toml > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
