@@ -61,12 +61,13 @@ def require(found, names, deck):
     return {name: found[name] for name in names}
 
 
-def run(deck, name, folder, minutes=5, progress=None):
+def run(deck, name, folder, minutes=5, progress=None, environment=None):
     """Runs deck as name.sp in folder with ngspice -b and returns its printed values.
 
     The output is written as it comes to name.log and the messages to
     name.err, kept apart because ngspice interleaves them within a line.
-    Lines that match progress are passed on to stderr.
+    Lines that match progress are passed on to stderr. environment adds
+    to the variables that ngspice inherits.
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"
@@ -75,7 +76,8 @@ def run(deck, name, folder, minutes=5, progress=None):
     # stdbuf keeps ngspice's output line by line on the pipe, so that the
     # progress lines of a long run arrive as they are printed
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as messages, subprocess.Popen(
-        ["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=messages, text=True
+        ["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=messages, text=True,
+        env=dict(os.environ, **(environment or {}))
     ) as process:
         timer = threading.Timer(60 * minutes, process.kill)
         timer.start()

@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 import time
@@ -11,7 +12,7 @@ from model import decks
 from model.agreement import model_error_pct, rms
 from model.bench import log, measure, nominal_paths
 from model.decks import MeasureError, SimulationError, column, read_table
-from model.loop import run_paths
+from model.loop import State, run_paths
 from model.netlist import NetlistError, logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +21,14 @@ import mod_dc_post  # noqa: E402
 
 INPUT = 0.4
 SAMPLE_BEFORE_EDGE = 1e-9
+LIMITER = ROOT / "build" / "tools" / "newton_limit.so"
+LIMITER_MODELS = 4
+LIMITER_SUMMARY = re.compile(
+    r"newton_limit: (\d+) osdi models, (\d+) evaluations, (\d+) limited, (\d+) newton iterates, step (\S+) V")
+TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+OPTION = re.compile(r"^\.options?\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+ITERATIONS = re.compile(r"^\s*(Total iterations|Transient iterations)\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
+STATES = ["x1a", "x1b", "x2a", "x2b"]
 
 
 def defined_cells(netlist_text):
@@ -52,6 +61,81 @@ def deck(bench_text, header, netlist, folder):
     return "\n".join(kept) + "\n"
 
 
+def with_options(text, options):
+    """The deck with each name=value of options set on its own .option line."""
+    if not options:
+        return text
+    found = OPTION.findall(text)
+    if len(found) != 1:
+        raise SimulationError(f"mod_dc: the deck has {len(found)} .option lines, where one was expected")
+    settings = found[0].split()
+    for option in options.split():
+        if "=" not in option:
+            raise SimulationError(f"mod_dc: option '{option}' is not name=value")
+        name = option.split("=")[0].lower()
+        settings = [item for item in settings if item.split("=")[0].lower() != name] + [option]
+    return OPTION.sub(lambda _: ".option " + " ".join(settings), text, count=1)
+
+
+def with_tran(text, stop_us=None, max_step_ns=None):
+    """The deck with its transient cut at stop_us, and its internal step capped at max_step_ns."""
+    if stop_us is None and max_step_ns is None:
+        return text
+    found = TRAN.findall(text)
+    if len(found) != 1:
+        raise SimulationError("mod_dc: the deck has no single tran line to change")
+    step, stop = found[0]
+    stop = f"{stop_us:g}u" if stop_us is not None else stop
+    cap = f" 0 {max_step_ns:g}n" if max_step_ns is not None else ""
+    return TRAN.sub(lambda _: f"tran {step} {stop}{cap}", text, count=1)
+
+
+def limiter_counts(messages, step):
+    """Models wrapped, evaluations and limited evaluations from the limiter's closing line."""
+    found = LIMITER_SUMMARY.findall(messages)
+    if len(found) != 1:
+        raise SimulationError("mod_dc: ngspice ran without the limiter's closing line")
+    models, evaluations, limited, iterates, volts = found[0]
+    if int(models) != LIMITER_MODELS:
+        raise SimulationError(f"mod_dc: the limiter wrapped {models} osdi models, not {LIMITER_MODELS}")
+    if float(volts) != step:
+        raise SimulationError(f"mod_dc: the limiter ran with a {volts} V step, not {step} V")
+    return int(evaluations), int(limited)
+
+
+def iterations(log_text):
+    found = dict((name.lower(), int(value)) for name, value in ITERATIONS.findall(log_text))
+    if "transient iterations" not in found:
+        raise SimulationError("mod_dc: ngspice printed no transient iteration count")
+    return found["transient iterations"]
+
+
+def edge_states(table):
+    """The four differential states and both bits 1 ns before every clock edge after the ramp."""
+    time_points = column(table, "time")
+    supply = column(table, "v(vdda)")
+    clock = column(table, "v(clk)")
+    level = 0.5 * np.median(supply[time_points > mod_dc_post.RAMP_END])
+    edges = np.sort(np.concatenate([
+        mod_dc_post.crossings(time_points, clock, level, rising=True),
+        mod_dc_post.crossings(time_points, clock, level, rising=False)]))
+    if len(edges) < 2:
+        raise MeasureError("fewer than two clock edges")
+    samples = edges - SAMPLE_BEFORE_EDGE
+    rows = [samples]
+    for stage, path in (("x1", "a"), ("x1", "b"), ("x2", "a"), ("x2", "b")):
+        differential = column(table, f"v(xdut.{stage}{path}p)") - column(table, f"v(xdut.{stage}{path}n)")
+        rows.append(np.interp(samples, time_points, differential))
+    for pin in ("da", "db"):
+        rows.append(np.where(np.interp(samples, time_points, column(table, f"v({pin})")) > level, 1, 0))
+    return np.column_stack(rows)
+
+
+def write_states(path, states):
+    np.savetxt(path, states, fmt=["%.4e"] + ["%.7f"] * 4 + ["%d"] * 2,
+               header="time " + " ".join(STATES) + " da db", comments="")
+
+
 def transistor_x1(table, rises, clocks):
     """x1A of each clock, 1 ns before the rising edge that ends path A's integrating phase."""
     if len(rises) < clocks + 1:
@@ -61,54 +145,111 @@ def transistor_x1(table, rises, clocks):
     return np.interp(rises[1 : clocks + 1] - SAMPLE_BEFORE_EDGE, time_points, x1)
 
 
-def model_x1(parameters, clocks):
-    """x1A of the model after each of its updates, zero offsets, the same dc input."""
+def transistor_start(table, rises, falls, clock):
+    """Both paths' states when path A starts the integrating phase of clock + 1.
+
+    Path A holds what it integrated in clock (up to rising edge clock), and
+    path B what it integrated in the first phase of clock + 1 (up to the next
+    falling edge), which path A's next update takes as its cross states.
+    """
+    time_points = column(table, "time")
+
+    def state(path, at):
+        values = []
+        for stage in ("x1", "x2"):
+            differential = column(table, f"v(xdut.{stage}{path}p)") - column(table, f"v(xdut.{stage}{path}n)")
+            values.append(float(np.interp(at - SAMPLE_BEFORE_EDGE, time_points, differential)))
+        return State(*values)
+
+    if len(rises) <= clock or len(falls) <= clock:
+        raise MeasureError(f"no clock edges past clock {clock}")
+    return state("a", rises[clock]), state("b", falls[clock])
+
+
+def model_x1(parameters, clocks, start):
+    """x1A of the model after each of its updates, zero offsets, the same dc input, from start."""
     path_a, path_b = nominal_paths(replace(parameters, offset1=0.0, offset2=0.0))
-    run = run_paths(path_a, path_b, np.full(2 * clocks + 1, INPUT), keep_states=True)
+    run = run_paths(path_a, path_b, np.full(2 * clocks + 1, INPUT), start=start, keep_states=True)
     return run.x1_a
+
+
+def transistor_run(args, env, folder):
+    """Runs the modulator deck, with the limiter unless it is switched off, and returns its counts."""
+    bench = ROOT / args.deck
+    text = deck(bench.read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], bench.parent)
+    text = with_tran(with_options(text, args.options), args.window, args.max_step)
+    preload = None
+    if args.step > 0:
+        if not LIMITER.is_file():
+            raise SimulationError(f"mod_dc: {LIMITER.relative_to(ROOT)} is not built (make tools)")
+        preload = {"LD_PRELOAD": str(LIMITER), "NEWTON_LIMIT_VOLTS": f"{args.step:g}"}
+
+    started = time.monotonic()
+    limiter = f"the Newton limiter at {args.step:g} V" if preload else "stock ngspice"
+    cap = f", step cap {args.max_step:g} ns" if args.max_step else ""
+    log(f"mod_dc: {args.deck} with {limiter}, options '{args.options or 'of the deck'}'{cap}")
+    decks.run(text, "mod_dc", folder, minutes=args.minutes, progress=r"^mod_dc at", environment=preload)
+    minutes = (time.monotonic() - started) / 60
+    log(f"mod_dc: transistor run took {minutes * 60:.0f} s")
+
+    counts = {"run_minutes": minutes, "newton_iterations": iterations((folder / "mod_dc.log").read_text())}
+    if preload:
+        counts["evaluations"], counts["limited_evaluations"] = limiter_counts((folder / "mod_dc.err").read_text(), args.step)
+    return counts
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.mod_dc")
     parser.add_argument("--deck", default="benches/mod_dc.sp")
     parser.add_argument("--clocks", type=int, default=mod_dc_post.LAST_CLOCK)
+    parser.add_argument("--options", default=os.environ.get("MOD_DC_OPTIONS", ""),
+                        help="name=value settings for the deck's .option line")
+    parser.add_argument("--step", type=float, default=float(os.environ.get("MOD_DC_STEP", 1.0)),
+                        help="largest change of a device voltage between Newton iterates, in V; 0 runs stock ngspice")
+    parser.add_argument("--max-step", type=float, default=float(os.environ.get("MOD_DC_MAX_STEP", 0)) or None,
+                        help="cap of the internal time step in ns, in place of the 2 ns print step")
+    parser.add_argument("--window", type=float, help="stop the run at this time in us and write only the states")
+    parser.add_argument("--minutes", type=float, default=170)
     args = parser.parse_args(argv)
 
     try:
         env = decks.environment()
         folder = Path(env["SIGNOFF_DIR"])
         mod_dc_post.LAST_CLOCK = args.clocks
-        bench = ROOT / args.deck
-        text = deck(bench.read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], bench.parent)
-
-        started = time.monotonic()
-        log(f"mod_dc: {args.deck} over {args.clocks} path clocks")
-        decks.run(text, "mod_dc", folder, minutes=170, progress=r"^mod_dc at")
-        log(f"mod_dc: transistor run took {time.monotonic() - started:.0f} s")
-    except (SimulationError, OSError) as error:
+        counts = transistor_run(args, env, folder)
+        table = read_table(str(folder / "mod_dc.txt"))
+        write_states(folder / "states.txt", edge_states(table))
+    except (SimulationError, MeasureError, OSError) as error:
         print(f"mod_dc: {error}", file=sys.stderr)
         return 1
+
+    for name, value in counts.items():
+        print(f"{name} = {value:.1f}" if name == "run_minutes" else f"{name} = {value}")
+    if args.window is not None:
+        return 0
 
     # every figure of the transistor run, as mod_dc_post prints them
     if mod_dc_post.main() != 0:
         return 1
 
+    # the model starts from the transistors' states at the last dropped clock, so that
+    # a latch that settled either way in the supply ramp moves both alike
+    first = mod_dc_post.FIRST_CLOCK
     try:
-        table = read_table(str(folder / "mod_dc.txt"))
-        _, _, rises, _ = mod_dc_post.path_bits(table)
-        transistor = transistor_x1(table, rises, args.clocks)
+        _, _, rises, falls = mod_dc_post.path_bits(table)
+        transistor = transistor_x1(table, rises, args.clocks)[first - 1 :]
+        start = transistor_start(table, rises, falls, first - 1)
 
         parameters, figures = measure(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]))
-        model = model_x1(parameters, args.clocks)
-        error = model_error_pct(model, transistor, mod_dc_post.FIRST_CLOCK, args.clocks)
+        model = model_x1(parameters, args.clocks - first + 1, start)
+        error = model_error_pct(model, transistor, 1, args.clocks - first + 1)
     except (SimulationError, MeasureError, NetlistError, ValueError, OSError) as failure:
         print(f"mod_dc: {failure}", file=sys.stderr)
         return 1
 
-    kept = slice(mod_dc_post.FIRST_CLOCK - 1, args.clocks)
     print(f"parameter_seconds = {figures['parameter_seconds']:.1f}")
-    print(f"model_x1_rms_v = {rms(model[kept]):.5f}")
-    print(f"transistor_x1_rms_v = {rms(transistor[kept]):.5f}")
+    print(f"model_x1_rms_v = {rms(model):.5f}")
+    print(f"transistor_x1_rms_v = {rms(transistor):.5f}")
     print(f"model_error_pct = {error:.3f}")
     return 0
 

@@ -261,11 +261,13 @@ def test_each_stage_takes_its_own_gain(gain1, gain2):
 
 
 def test_the_agreement_model_runs_without_offsets():
+    from model.loop import State
     from model.mod_dc import model_x1
 
-    with_offsets = model_x1(parameters(2e-3, 3e-3), 30)
-    assert with_offsets == pytest.approx(model_x1(parameters(0.0, 0.0), 30), abs=1e-15)
-    assert not np.allclose(with_offsets, model_x1(parameters(0.0, 0.0, gain1=30.0), 30))
+    start = (State(0.12, -0.05), State(-0.2, 0.31))
+    with_offsets = model_x1(parameters(2e-3, 3e-3), 30, start)
+    assert with_offsets == pytest.approx(model_x1(parameters(0.0, 0.0), 30, start), abs=1e-15)
+    assert not np.allclose(with_offsets, model_x1(parameters(0.0, 0.0, gain1=30.0), 30, start))
 
 
 @pytest.mark.parametrize("order", [1, -1])
