@@ -92,9 +92,10 @@ test: setup layout merged pytest
 	done; \
 	exit $$status
 
-# the sign and size of every capacitor's charge packet
-branch-sign:
-	@status=0; signoff sim $(CONFIG) branch_sign --corner tt --samples 0 || status=$$?; \
+# the sign and size of every capacitor's charge packet, on the schematics, whose
+# wiring the sign table describes; the drawn pair is held to them by LVS
+branch-sign: layout
+	@status=0; signoff sim $(CONFIG) branch_sign --corner tt --samples 0 --schematic || status=$$?; \
 	grep -h "wrong branch" build/signoff/beltim.sim.branch_sign/spec/branch_sign/tt/post.log || true; \
 	exit $$status
 
