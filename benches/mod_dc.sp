@@ -49,12 +49,11 @@ cdb db 0 20f
 + v(xdut.x2ap) v(xdut.x2an) v(xdut.x2bp) v(xdut.x2bn)
 + @n.xdut.xbias.xrefn.nsg13_hv_nmos[ids]
 
-* klu runs the 600 devices about 30% faster than sparse. Reltol 1e-3 lost
-* the timestep at the start of a phase at every corner but tt, and reltol 2e-4
-* lost it in one mismatch sample during the supply ramp. Newton keeps reltol
-* 1e-4, and trtol 20 lets the step grow where the truncation error allows:
-* 1.4 times faster than trtol 7 on the first 5 us at ss_cold
-* (doc/notes/mod-dc-run-time.md)
+* klu runs the 600 devices about 30% faster than sparse, and trtol 20 lets the
+* step grow where the truncation error allows (doc/notes/mod-dc-run-time.md).
+* signoff/beltim.toml runs the deck with reltol 1e-3 and chgtol 1e-13 in place of
+* these, which stock ngspice can't run through without the project's Newton
+* limiter (doc/notes/mod-dc-solver-options.md)
 .option method=gear reltol=1e-4 trtol=20 klu
 
 .control

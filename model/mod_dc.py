@@ -204,9 +204,9 @@ def main(argv=None):
     parser.add_argument("--clocks", type=int, default=mod_dc_post.LAST_CLOCK)
     parser.add_argument("--options", default=os.environ.get("MOD_DC_OPTIONS", ""),
                         help="name=value settings for the deck's .option line")
-    parser.add_argument("--step", type=float, default=float(os.environ.get("MOD_DC_STEP", 1.0)),
+    parser.add_argument("--step", type=float, default=float(os.environ.get("MOD_DC_STEP") or 1.0),
                         help="largest change of a device voltage between Newton iterates, in V; 0 runs stock ngspice")
-    parser.add_argument("--max-step", type=float, default=float(os.environ.get("MOD_DC_MAX_STEP", 0)) or None,
+    parser.add_argument("--max-step", type=float, default=float(os.environ.get("MOD_DC_MAX_STEP") or 0) or None,
                         help="cap of the internal time step in ns, in place of the 2 ns print step")
     parser.add_argument("--window", type=float, help="stop the run at this time in us and write only the states")
     parser.add_argument("--minutes", type=float, default=170)

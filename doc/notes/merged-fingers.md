@@ -1,0 +1,12 @@
+# Merged fingers in the extracted netlists
+
+Magic's netlist of a drawn cell lists every finger of a transistor as a device of its own, and each PSP instance brings its own evaluation and about seven inner nodes. tools/merge_fingers.py joins each group of parallel fingers (the same model, gate, bulk and length, and the same drain and source in either order) into one device with w, ng and the junction areas and perimeters summed, the areas of a flipped finger going to the other side, and copies every other line, every capacitance included. make writes the merged netlists to build/merged/ after `signoff extract`, and signoff/beltim.toml simulates them (`extracted`). signoff/ota.toml and signoff/int1_pair.toml keep Magic's own netlist.
+
+| cell | transistors in Magic's netlist | merged | schematic |
+| --- | --- | --- | --- |
+| ota | 180 | 29 | 29 |
+| int1_pair | 520 | 218 | 218 |
+
+The sums of w per model and the total capacitance outside the transistors are the same in both netlists (tests/test_merge_fingers.py checks both on the OTA).
+
+The OTA alone at tt, at its operating point in unity feedback with 1 pF loads (a deck outside signoff), gave the same operating point within 2 uV and the same supply current on both netlists, 78.997 and 78.994 dB of gain, and 153.46 and 153.01 MHz of unity-gain frequency. The phase margin moved from 60.16 to 59.10 degrees. Nearly all of that difference comes from the input pair: with its fingers kept apart and everything else merged, the deck read 60.11 degrees. One PSP device of ng = 40 couples its source to its drain by more than forty devices of one finger with the same summed sizes (297 against 245 fF on one half of the pair with the junction areas set to zero), so the merged netlist is not exactly Magic's at high frequency. The schematic draws the pair as ng = 40 too. In ota_ac's configurations at tt the merged OTA read 97.41 and 80.80 degrees where Magic's read 97.62 and 80.74 degrees (int1 integrating and holding, the ota_ac deck with only the OTA's netlist swapped), within the 0.5 degrees allowed between the two. The README gives both netlists' figures at every corner from the CI run.
