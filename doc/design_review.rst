@@ -10,7 +10,12 @@ a reading of the first modulator on transistors, X1 to X5 from a review of the
 plan changed after it, and Y1 to Y4 from a review, by one reviewer who had only
 the specification and the changed plan, of the first-stage sizes that the k
 study asks for (doc/k_study.md). The change of Y1 to Y4 is built, with a
-second OTA cell for int2.
+second OTA cell for int2. Z1 to Z9 come from a reading of the drawn cells,
+the model and the modulator's run time, and V1 to V5 from a review of the
+Newton limiter and the merged extraction by one reviewer who had no part in
+the plan and read the specification, the plan as changed by Z1 to Z9, the
+locked limits, the tool notes and the project. Z1, Z2, Z9 and V1 to V5 are
+built; Z3 to Z8 are not yet, and their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +170,9 @@ second OTA cell for int2.
        compare two solver settings.
      - Settings are compared on the error, the peak states and the power over
        clocks 21 to 200.
-     - No setting was changed, so no comparison was made
-       (doc/notes/mod-dc-run-time.md).
+     - The options study compares each setting with the deck's own options
+       on the states up to the first differing decision and on the figures
+       over clocks 21 to 200 (doc/notes/mod-dc-solver-options.md).
    * - X1
      - high
      - The kit's cap_cmim figure gives 0.18% between the paths' first-stage
@@ -249,3 +255,130 @@ second OTA cell for int2.
      - The ota_offset and ota2_offset rows, 30 samples at tt (schematic):
        1.70 mV for ota and 1.42 mV for ota2 in the .ci/run of commit 69ef514. The current devices
        together come to about 0.3 mV sigma in both cells (doc/notes/ota-offset.md).
+   * - Z1
+     - high
+     - CI took 104.9 and 117.3 of its 120 minutes, set by eight mod_dc runs of
+       78 to 89 minutes with eight at once.
+     - The Newton limiter of Z9 in mod_dc, then the solver options that the
+       runaways had blocked, each judged by the figures over clocks 21 to 200
+       at every corner and sample. CI at most 90 minutes on eight cores and
+       240 core-minutes.
+     - The options study (doc/notes/mod-dc-solver-options.md) and the run
+       times of the last CI run in the README. mod_dc runs with reltol 1e-3
+       and chgtol 1e-13 on the limited ngspice. CIRUN_Z1
+   * - Z2
+     - high
+     - The modulator on the extracted pair ran 1.48 times as long as on the
+       schematics, because Magic's netlist lists every finger as a
+       transistor (180 in the OTA against 29, 520 in the pair against 218).
+     - signoff/beltim.toml simulates Magic's netlists with the parallel
+       fingers merged (tools/merge_fingers.py into build/merged/), and the
+       analog configurations keep Magic's own.
+     - tests/test_merge_fingers.py, doc/notes/merged-fingers.md, and
+       int1_step and ota_ac on both netlists at every corner in the CI run
+       (README). CIRUN_Z2
+   * - Z3
+     - high
+     - The clock generator's gap delays and late copies swing from -3.41 V
+       to +6.22 V at ff_cold at every phase edge.
+     - A delay whose long devices never switch their own output, with
+       clk_phases printing the largest excursion beyond the rails.
+     - Not covered yet. The clock generator is unchanged and
+       clkgen_overshoot is pending.
+   * - Z4
+     - medium
+     - The comparator remembers its last decision: after a +1, inputs from
+       +0.2 to +2.0 mV are decided -1, and comp_decision, which flips its
+       input at every strobe, can't see it.
+     - Inverters between the StrongARM's outputs and the SR latch, and a
+       comp_decision that decides each small input after decisions of both
+       signs.
+     - Not covered yet. The comparator and its bench are unchanged.
+   * - Z5
+     - medium
+     - ota_phase_margin in signoff/ota.toml is worst in a configuration that
+       runs the schematic of ota2.
+     - ota2 is drawn and listed in ota.toml.
+     - Not covered yet. ota2_layout is pending, and the README names the
+       cell of each configuration.
+   * - Z6
+     - medium
+     - The model leaves out the first OTA's flicker noise, because its
+       .noise starts at 1 MHz.
+     - The noise deck starts at 10 Hz and the model adds the in-band
+       flicker noise.
+     - Not covered yet.
+   * - Z7
+     - medium
+     - fold_rejection takes path mismatch from the schematic's capacitor
+       sizes.
+     - The model reads the pair's capacitances from the extracted netlist.
+     - Not covered yet. The model bench simulates the merged extracted OTA
+       but still reads the pair's capacitors from spice/int1_pair.spice.
+   * - Z8
+     - low
+     - doc/k_study.md is older than the model, the datasheet lacks a
+       summary, ratings, a timing diagram, application notes and a dynamic
+       range figure, and the decimator's first words depend on the edge of
+       reset's release.
+     - Generated documents checked against their command, the datasheet's
+       sections, and the decimator's latency stated and checked.
+     - Not covered yet.
+   * - Z9
+     - high
+     - Any change of the logic moves a Newton runaway into some run: a
+       repaired clock generator with a buffered comparator stopped mod_dc
+       6.7 ns after the first clock edge at tt.
+     - mod_dc runs ngspice with the project's Newton limiter for OSDI
+       devices (tools/newton_limit.c), declared in the README and printed as
+       the tool: row mod_dc_newton_limiter of signoff/pending.
+     - tests/test_newton_limit.py (a held iterate is flagged and loaded at
+       the held voltages, one within the step passes unchanged, a library
+       without the OSDI 0.4 descriptor stops the run), and the stock and
+       limited windows at every corner and sample
+       (doc/notes/mod-dc-newton-limiter.md). CIRUN_Z9
+   * - V1
+     - high
+     - After the logic repairs no stock reference is left for the design
+       that is signed off.
+     - A converged point has no device limited in its last iterate, because
+       ngspice counts OSDI's limited flag as not converged; clk_phases and
+       comp_decision run both ways after the repairs.
+     - tests/test_newton_limit.py shows that every held iterate is flagged.
+       The runs both ways belong to the clock generator's repair, not built
+       yet.
+   * - V2
+     - high
+     - mod_dc's figures depend on how the latches settle in the supply
+       ramp, so figures alone either fail with nothing wrong or, widened,
+       see nothing.
+     - Stock and limited runs are compared as waveforms first, then by
+       figures, and a figure outside the margins is traced to its first
+       differing decision.
+     - ``python3 -m model.solver_study`` and its tests
+       (tests/test_mod_dc_command.py), and the tables of
+       doc/notes/mod-dc-newton-limiter.md and
+       doc/notes/mod-dc-solver-options.md.
+   * - V3
+     - high
+     - model_agreement starts the model from zero while the transistors
+       start from the ramp's states, so a flipped latch can move the row.
+     - The model starts from the transistor run's four states at clock 20.
+     - model/mod_dc.py (transistor_start, tested in
+       tests/test_mod_dc_command.py) and the model_agreement row at tt.
+       CIRUN_V3
+   * - V4
+     - medium
+     - Merging fingers was said to cut the gate fringe capacitance to 1/ng.
+     - None needed: Magic's netlist sets pre_layout = 0 on every device,
+       which the merge keeps.
+     - int1_step and ota_ac on both netlists (README).
+   * - V5
+     - medium
+     - chgtol 1e-13 with the limiter and the merged cells was estimated at
+       50 to 61 minutes a run with eight at once.
+     - One whole merged, limited run timed before the options were settled,
+       and reltol 2e-4 judged next.
+     - The options study (doc/notes/mod-dc-solver-options.md), which judged
+       reltol 2e-4 and 1e-3 and a 10 ns step cap on 5.05 us windows and
+       timed one whole merged run at tt. CIRUN_V5

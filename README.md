@@ -62,6 +62,12 @@ The array holds the 184 first-stage units in 16 rows of 12 between a ring of dum
 
 The pictures are made by `make plots` (layout/render.py). The drawn cells are compared by LVS with their schematics less the wire estimates, which make writes to `build/lvs/`.
 
+## Simulation
+
+The configurations of the drawn cells (signoff/ota.toml, signoff/int1_pair.toml) simulate Magic's extracted netlists. The modulator's configuration, signoff/beltim.toml, simulates the same extractions with the parallel fingers of each transistor merged into one device, which make writes to `build/merged/` after `signoff extract` (tools/merge_fingers.py, doc/notes/merged-fingers.md). Magic lists every finger as a transistor of its own (180 in the OTA and 520 in the pair, against 29 and 218 merged), and each PSP instance costs its evaluation and about seven inner nodes. Every capacitance of the extraction is kept. The blocks that are not drawn (ota2, bias, comparator, clkgen, int2 and the gates) run their schematics with estimated wire loads.
+
+mod_dc runs ngspice with the project's Newton limiter for OSDI devices, `build/tools/newton_limit.so` from tools/newton_limit.c, loaded ahead of ngspice (LD_PRELOAD). In the transient it holds every node voltage of a device within 1 V of the voltage that the device saw at its previous Newton iterate, evaluates it there, and returns OSDI's limited flag, which ngspice counts as not converged, so a converged time point still solves the kit's unchanged equations. The kit's PSP models have no limiting between iterates, and ngspice 45 starts the retry of a rejected step of an OSDI device from the failed iterate, so a transistor that turns on into a node held only by its capacitance can throw it tens of volts in one iterate and stop the run with a NaN (doc/notes/mod-dc-timestep-nan.md). With the limiter, mod_dc runs with reltol 1e-3 and chgtol 1e-13, which take a quarter of the Newton iterations of the earlier reltol 1e-4 and which stock ngspice does not run through. The limiter was validated against stock ngspice and the options against the earlier ones at every corner and mismatch sample (doc/notes/mod-dc-newton-limiter.md, doc/notes/mod-dc-solver-options.md). The plain-deck benches that signoff runs itself use stock ngspice. signoff/pending lists the limiter as the `tool:` row mod_dc_newton_limiter, so that every CI run prints it.
+
 ## Decimator
 
 The decimator in `rtl/decimator.sv` is a third-order cascaded integrator-comb (sinc3) filter that decimates the interleaved 10 MS/s stream by 20 to 14-bit words at 500 kS/s. It runs on CLK, which the chip that instantiates beltim and the decimator level-shifts into its 1.2 V domain together with DA and DB. DA is registered on the falling edge, about half a clock after it changes, and at each rising edge the three integrators take that DA and the present DB as two consecutive events, A first. After every tenth clock the three combs run once, and the word is latched with valid high for one clock.
