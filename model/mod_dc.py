@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 import time
 from dataclasses import replace
@@ -173,6 +174,12 @@ def model_x1(parameters, clocks, start):
     return run.x1_a
 
 
+def cpu_seconds():
+    """Processor time of the ended child processes, which ngspice's run is the only one of while it runs."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def transistor_run(args, env, folder):
     """Runs the modulator deck, with the limiter unless it is switched off, and returns its counts."""
     bench = ROOT / args.deck
@@ -185,6 +192,7 @@ def transistor_run(args, env, folder):
         preload = {"LD_PRELOAD": str(LIMITER), "NEWTON_LIMIT_VOLTS": f"{args.step:g}"}
 
     started = time.monotonic()
+    spent = cpu_seconds()
     limiter = f"the Newton limiter at {args.step:g} V" if preload else "stock ngspice"
     cap = f", step cap {args.max_step:g} ns" if args.max_step else ""
     log(f"mod_dc: {args.deck} with {limiter}, options '{args.options or 'of the deck'}'{cap}")
@@ -192,7 +200,8 @@ def transistor_run(args, env, folder):
     minutes = (time.monotonic() - started) / 60
     log(f"mod_dc: transistor run took {minutes * 60:.0f} s")
 
-    counts = {"run_minutes": minutes, "newton_iterations": iterations((folder / "mod_dc.log").read_text())}
+    counts = {"run_minutes": minutes, "run_cpu_minutes": (cpu_seconds() - spent) / 60,
+              "newton_iterations": iterations((folder / "mod_dc.log").read_text())}
     if preload:
         counts["evaluations"], counts["limited_evaluations"] = limiter_counts((folder / "mod_dc.err").read_text(), args.step)
     return counts
@@ -224,7 +233,7 @@ def main(argv=None):
         return 1
 
     for name, value in counts.items():
-        print(f"{name} = {value:.1f}" if name == "run_minutes" else f"{name} = {value}")
+        print(f"{name} = {value:.1f}" if name.endswith("minutes") else f"{name} = {value}")
     if args.window is not None:
         return 0
 
