@@ -51,9 +51,8 @@ cdb db 0 20f
 
 * klu runs the 600 devices about 30% faster than sparse, and trtol 20 lets the
 * step grow where the truncation error allows (doc/notes/mod-dc-run-time.md).
-* signoff/beltim.toml runs the deck with reltol 1e-3 and chgtol 1e-13 in place of
-* these, which stock ngspice can't run through without the project's Newton
-* limiter (doc/notes/mod-dc-solver-options.md)
+* signoff/beltim.toml runs the deck at reltol 2e-4 on ngspice with the project's
+* Newton limiter (doc/notes/mod-dc-solver-options.md)
 .option method=gear reltol=1e-4 trtol=20 klu
 
 .control

@@ -264,8 +264,9 @@ built; Z3 to Z8 are not yet, and their rows say so.
        at every corner and sample. CI at most 90 minutes on eight cores and
        240 core-minutes.
      - The options study (doc/notes/mod-dc-solver-options.md) and the run
-       times of the last CI run in the README. mod_dc runs with reltol 1e-3
-       and chgtol 1e-13 on the limited ngspice. CIRUN_Z1
+       times of the last CI run in the README. mod_dc runs at reltol 2e-4
+       on the limited ngspice, the loosest setting that kept the supply
+       power within 0.1%. CIRUN_Z1
    * - Z2
      - high
      - The modulator on the extracted pair ran 1.48 times as long as on the

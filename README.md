@@ -66,7 +66,7 @@ The pictures are made by `make plots` (layout/render.py). The drawn cells are co
 
 The configurations of the drawn cells (signoff/ota.toml, signoff/int1_pair.toml) simulate Magic's extracted netlists. The modulator's configuration, signoff/beltim.toml, simulates the same extractions with the parallel fingers of each transistor merged into one device, which make writes to `build/merged/` after `signoff extract` (tools/merge_fingers.py, doc/notes/merged-fingers.md). Magic lists every finger as a transistor of its own (180 in the OTA and 520 in the pair, against 29 and 218 merged), and each PSP instance costs its evaluation and about seven inner nodes. Every capacitance of the extraction is kept. The blocks that are not drawn (ota2, bias, comparator, clkgen, int2 and the gates) run their schematics with estimated wire loads.
 
-mod_dc runs ngspice with the project's Newton limiter for OSDI devices, `build/tools/newton_limit.so` from tools/newton_limit.c, loaded ahead of ngspice (LD_PRELOAD). In the transient it holds every node voltage of a device within 1 V of the voltage that the device saw at its previous Newton iterate, evaluates it there, and returns OSDI's limited flag, which ngspice counts as not converged, so a converged time point still solves the kit's unchanged equations. The kit's PSP models have no limiting between iterates, and ngspice 45 starts the retry of a rejected step of an OSDI device from the failed iterate, so a transistor that turns on into a node held only by its capacitance can throw it tens of volts in one iterate and stop the run with a NaN (doc/notes/mod-dc-timestep-nan.md). With the limiter, mod_dc runs with reltol 1e-3 and chgtol 1e-13, which take a quarter of the Newton iterations of the earlier reltol 1e-4 and which stock ngspice does not run through. The limiter was validated against stock ngspice and the options against the earlier ones at every corner and mismatch sample (doc/notes/mod-dc-newton-limiter.md, doc/notes/mod-dc-solver-options.md). The plain-deck benches that signoff runs itself use stock ngspice. signoff/pending lists the limiter as the `tool:` row mod_dc_newton_limiter, so that every CI run prints it.
+mod_dc runs ngspice with the project's Newton limiter for OSDI devices, `build/tools/newton_limit.so` from tools/newton_limit.c, loaded ahead of ngspice (LD_PRELOAD). In the transient it holds every node voltage of a device within 1 V of the voltage that the device saw at its previous Newton iterate, evaluates it there, and returns OSDI's limited flag, which ngspice counts as not converged, so a converged time point still solves the kit's unchanged equations. The kit's PSP models have no limiting between iterates, and ngspice 45 starts the retry of a rejected step of an OSDI device from the failed iterate, so a transistor that turns on into a node held only by its capacitance can throw it tens of volts in one iterate and stop the run with a NaN (doc/notes/mod-dc-timestep-nan.md). With the limiter, mod_dc runs at reltol 2e-4 instead of 1e-4, which takes 77% of the Newton iterations and which stopped stock ngspice in the supply ramp of a mismatch sample (doc/notes/mod-dc-run-time.md). Looser settings took as little as a quarter of the iterations but moved the supply power by more than the 0.1% that a setting may move it. The limiter was validated against stock ngspice and the options against the earlier ones at every corner and mismatch sample (doc/notes/mod-dc-newton-limiter.md, doc/notes/mod-dc-solver-options.md). The plain-deck benches that signoff runs itself use stock ngspice. signoff/pending lists the limiter as the `tool:` row mod_dc_newton_limiter, so that every CI run prints it.
 
 ## Decimator
 
@@ -178,15 +178,20 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 
 | command | what it does |
 | --- | --- |
-| `make run` | the 200-clock modulator at typical, with a line for each simulated microsecond and then its figures (over an hour on one core; see the run times above) |
+| `make run` | the 200-clock modulator at typical, with a line for each simulated microsecond and then its figures (see the run times above) |
 | `make layout` | the drawn cells' GDS and their LVS schematics, in `build/` |
-| `make test` | the layouts, the pytest cases, then `signoff run` on `signoff/beltim.toml` with `signoff/ota.toml` and `signoff/int1_pair.toml` beside it, whose logs follow; the last three lines are the verdicts. This is what CI runs (`.ci/run`) |
+| `make merged` | Magic's extracted netlists of the drawn cells (`signoff extract`) in `build/extracted/`, and the same with their fingers merged in `build/merged/` |
+| `make tools` | the Newton limiter, `build/tools/newton_limit.so` |
+| `make test` | the layouts, the merged netlists, the limiter, the pytest cases, then `signoff run` on `signoff/beltim.toml` with `signoff/ota.toml` and `signoff/int1_pair.toml` beside it, whose logs follow; the last three lines are the verdicts. This is what CI runs (`.ci/run`) |
 | `make plots` | the layout pictures and the datasheet's curves in `doc/`, the circuit curves from the runs that `make test` leaves in `build/signoff/` |
 | `python3 doc/characteristics.py --run "WORDS"` | rewrites the characteristics table of doc/datasheet.md from the values.csv of the last `signoff run` of each configuration |
 | `make sim BENCH=ota_ac CORNER=ss_hot` | one bench at one corner while designing |
 | `make decim-bench`, `make decim-reset`, `make decim-flow` | the decimator's bench, reset test and flow, each through `signoff sim` at tt |
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
 | `tools/newton_watch.sh DECK` | ngspice on a deck that signoff wrote (its `run.sp` under `build/signoff/`), counting the Newton iterates that leave the supply range and naming the device of a NaN (doc/notes/mod-dc-timestep-nan.md) |
+| `tools/newton_limit.sh DECK` | ngspice on such a deck with the Newton limiter; `NEWTON_LIMIT_VOLTS` sets its step (1 V, and 0 wraps the models but limits nothing) |
+| `make study NAME=limited OPTIONS="reltol=1e-3"` | the first 5.05 us of mod_dc at every corner and mismatch sample with other solver settings (`STEP=0` for stock ngspice, `MAX_STEP` in ns, `STUDY_BENCH=whole` for whole runs), into `build/study/NAME`, outside CI |
+| `python3 -m model.solver_study build/study/A build/study/B` | compares two such cases: the first differing decision, the states before it, the Newton iterations and limited evaluations, and with `--bench whole --figures` the figures over clocks 21 to 200 against their margins |
 | `python3 -m model.k_study --offsets 2 3 3.33 4 5 > doc/k_study.md` | the behavioural model's k study (about 2 minutes on one core), which writes `doc/k_study.md` |
 | `make sim BENCH=model CORNER=ss_hot` | the model's parameter decks and loop at one corner (under 2 minutes on one core) |
 
