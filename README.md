@@ -101,7 +101,7 @@ The figures below come from the runs named in each table. "Extracted" figures si
 
 ### Drawn cells, extracted
 
-From `signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` in the `.ci/run` of commit 69ef514 on a clean clone, on 2026-12-21. Both ended SIGNOFF PASS, with DRC and LVS passing on both cells and the planted layout fault caught.
+From `signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` in the `.ci/run` of commit CICOMMIT on a clean clone, on 2026-12-21, on Magic's extracted netlists. Both ended SIGNOFF PASS, with DRC and LVS passing on both cells and the planted layout fault caught.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -110,7 +110,19 @@ From `signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` in 
 | cmfb_phase_margin (own row of ota.toml), worst of four | at least 55 deg | 87.19 | 87.3 | 87.22 | 87.01 |
 | int1_settling to 0.1% of the settled value | at most 80 ns | 49.98 | 71.01 | 55.14 | 38.71 |
 
-In signoff/ota.toml the two int1 configurations run the extracted OTA and the two int2 configurations the schematic of ota2, which is not drawn (pending). The extracted netlists hold 1.12 pF of wiring capacitance in the OTA and 10.6 pF in the pair, both OTA copies included. The first redraw at the 62.5 fF unit read 85 ns at ss_hot on the extracted pair, because the common-mode loop was slow at the doubled load and the fan-out coupled clock lines into one side of it. Half of each sink now sits under cmgate, the sense and reference capacitors are twice as large, and the fan-out keeps the inputs and cmfb columns clear of clocks (doc/notes/int1-settling-62fF-unit.md). The planted layout fault ota_quad_drain (a drain of the crossed input quad on the wrong folding node) was caught by LVS.
+In signoff/ota.toml the two int1 configurations run the extracted OTA and the two int2 configurations the schematic of ota2, which is not drawn (pending), so the worst phase margin at tt, ss_hot and ss_cold (int2 holding) and the worst gain are ota2's schematic figures. The extracted OTA alone reads, at the four corners, 97.62, 105.09, 102.24 and 91.73 degrees integrating and 80.74, 83.68, 81.48 and 78.01 degrees holding in int1, with 79.0, 76.6, 79.2 and 80.74 dB. The extracted netlists hold 1.12 pF of wiring capacitance in the OTA and 10.6 pF in the pair, both OTA copies included. The first redraw at the 62.5 fF unit read 85 ns at ss_hot on the extracted pair, because the common-mode loop was slow at the doubled load and the fan-out coupled clock lines into one side of it. Half of each sink now sits under cmgate, the sense and reference capacitors are twice as large, and the fan-out keeps the inputs and cmfb columns clear of clocks (doc/notes/int1-settling-62fF-unit.md). The planted layout fault ota_quad_drain (a drain of the crossed input quad on the wrong folding node) was caught by LVS.
+
+The same benches in signoff/beltim.toml run the merged netlists (build/merged/) in the same CI run. Each cell below gives Magic's figure, then the merged one:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- |
+| ota_ac, int1 integrating, phase margin, deg | 97.62, 97.41 | 105.09, 105.01 | 102.24, 101.94 | 91.73, 91.42 |
+| ota_ac, int1 holding, phase margin, deg | 80.74, 80.80 | 83.68, 83.86 | 81.48, 81.40 | 78.01, 77.97 |
+| ota_ac, int1, gain, dB | 79.00, 79.00 | 76.60, 76.60 | 79.20, 79.20 | 80.74, 80.73 |
+| cmfb_ac, worst of four, phase margin, deg | 87.19, 87.19 | 87.30, 87.30 | 87.22, 87.22 | 87.01, 87.01 |
+| int1_step, settling to 0.1%, ns | 49.98, 49.38 | 71.01, 71.03 | 55.14, 55.19 | 38.71, 38.64 |
+
+The phase margins agree within 0.31 degrees and the gains within 0.01 dB, inside the 0.5 degrees and 0.2 dB allowed between the two netlists. The settling agrees within 0.07 ns at ss_hot, ss_cold and ff_cold, but at tt the merged pair settles 0.60 ns sooner, over the 0.5 ns allowed. Near 0.1% the error falls by only about 0.017% of the step a nanosecond, so a difference of about 0.01% of the step in the tail (0.07 mV) moves the crossing by this much, and the merged input pair (one device of ng = 40 a side) couples source to drain more than forty separate fingers (doc/notes/merged-fingers.md). Merging the pair's fingers into fewer than forty a device was not tried.
 
 ### Modulator and blocks, schematic
 

@@ -20,3 +20,21 @@ The first 5.05 us of mod_dc (the 1 us ramp and twenty clocks) at the four corner
 | tt, sample 4 | 41 | none | 0.0147 | 99.5% | 2428 | 7.5 against 7.6 |
 
 Every decision of these windows is the same with and without the limiter, and the states agree within 0.046 mV, inside the 0.1 mV allowed. The limiter held about 1,300 to 4,500 of some 40 million evaluations, and the Newton iterations fell by 0.2 to 0.8%.
+
+## Figures of whole runs
+
+The whole 200-clock runs with the limiter and the deck's own options (`make study NAME=... STEP=1 STUDY_BENCH=whole`, schematic) against the stock runs of the same deck in the `.ci/run` of commit 69ef514, whose figures the README and the datasheet of that commit give. The limited runs shared the eight cores with eight to eighteen other runs. Each cell gives the stock figure, then the limited one.
+
+| figure | margin | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| error_pct_fs, % FS | 0.556 | 0.5556, 0.5556 | 0, 0 | 0, 0 | 0, 0 |
+| power_mw | 0.1% | 3.9876, 3.9875 | 3.5854, 3.5854 | 3.5791, 3.5791 | 4.4126, 4.4126 |
+| startup_us | one clock | 1.0995, 1.0995 | 0.9995, 0.9995 | 0.7995, 0.7995 | 1.0995, 1.0995 |
+| x1_peak_v | 1 mV | 0.893, 0.8929 | 0.812, 0.8117 | 0.824, 0.8242 | 0.947, 0.9469 |
+| x2_peak_v | 1 mV | 0.496, 0.4956 | 0.417, 0.4166 | 0.490, 0.4894 | 0.453, 0.4530 |
+| mean_a and mean_b | 1 mV | not kept | not kept | not kept | not kept |
+| Newton iterations, limited evaluations | | 651,124, 13,090 | 613,033, 9,997 | 659,317, 13,638 | 698,671, 22,855 |
+
+Every figure lies within its margin, most of them to the last printed digit. The earlier run kept neither the paths' means nor the waveforms, so the means (0.3889 and 0.4222 at tt, 0.4 and 0.4 at ss_hot, 0.4111 and 0.3889 at ss_cold and ff_cold with the limiter) were not compared, and the waveforms were compared over the 5.05 us windows above only. The output delays of DA and DB agreed within 0.012 ns but for the longest delay of DA at tt, 3.540 ns with the limiter against 3.609 ns. The limited runs of the four mismatch samples were stopped at 27 of their 41 us to free the cores for the CI run, so the samples were compared over the windows only.
+
+model_agreement is not among these figures, because it now starts the model from the transistors' states at clock 20 instead of from zero (design review, V3): with the limiter it read 1.404, 2.439, 2.023 and 1.785% at the four corners, where the earlier run, starting from zero, read 2.770, 0.768, 0.964 and 2.422%.

@@ -38,4 +38,17 @@ reltol 2e-4 was not run over whole runs on the schematics. Its only whole runs a
 
 Before the power comparison, reltol 1e-3 with chgtol 1e-13 was run over the whole 200 clocks at every corner and sample (`make study NAME=... STUDY_BENCH=whole`, schematic, with about eighteen other runs on the eight cores), and once on the merged extracted cells at tt.
 
-WHOLE_COMBO_TABLE
+Each cell gives the figure with the deck's own options and the limiter (the whole runs of mod-dc-newton-limiter.md), then with reltol 1e-3 and chgtol 1e-13.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| first differing decision | first decision after the ramp | first decision after the ramp | first decision after the ramp | 16 clocks after the ramp, at 0.004 mV |
+| error_pct_fs, % FS | 0.5556, 0 | 0, 0 | 0, 0 | 0, 0.5556 |
+| mean_a, mean_b | 0.3889 0.4222, 0.3889 0.4111 | 0.4 0.4, 0.4 0.4 | 0.4111 0.3889, 0.4 0.4 | 0.4111 0.3889, 0.4111 0.3778 |
+| power_mw | 3.9875, 4.0368 | 3.5854, 3.6002 | 3.5791, 3.6844 | 4.4126, 4.5119 |
+| startup_us | 1.0995, 1.0995 | 0.9995, 0.9995 | 0.7995, 0.7995 | 1.0995, 1.2995 |
+| x1_peak_v, x2_peak_v | 0.8929 0.4956, 0.8445 0.5217 | 0.8117 0.4166, 0.7527 0.4528 | 0.8242 0.4894, 0.8954 0.5344 | 0.9469 0.4530, 0.9472 0.4702 |
+| Newton iterations | 651,124, 158,724 | 613,033, 146,720 | 659,317, 157,648 | 698,671, 173,666 |
+| minutes | 150.6, 48.4 | 143.7, 44.7 | 152.4, 47.8 | 159.9, 53.0 |
+
+In the four mismatch samples reltol 1e-3 with chgtol 1e-13 read 0 to 0.5556% FS, 4.008 to 4.088 mW and start-up from 0.9995 to 1.8995 us, in 47.0 to 48.5 minutes. The DC error, the means and the peak states differ where the bit streams do, which they do from the first decision after the ramp at three corners, and every one of these runs meets the locked rows. The power does not follow the bits: it reads 0.4 to 2.9% higher throughout, as the windows showed with the decisions alike, so the setting was not kept. The same setting on the merged extracted cells at tt (`signoff sim signoff/beltim.toml mod_dc --corner tt` with the setting in the command) took 51.9 minutes against 48.4 minutes on the schematics in the same batch, 1.07 times as long, with 159,035 Newton iterations against 158,724.
