@@ -71,9 +71,9 @@ def source(spec, found):
     bench = spec["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
-    if spec["figure"] == "mod_dc.model_error_pct":
-        return "model against schematic"
     netlists = sorted({NETLISTS.get(netlist, netlist) for _, _, netlist in found})
+    if spec["figure"] == "mod_dc.model_error_pct":
+        return "model against " + (" and ".join(netlists) if netlists else "transistors")
     return ", ".join(netlists) if netlists else ""
 
 

@@ -266,7 +266,8 @@ built; Z3 to Z8 are not yet, and their rows say so.
      - The options study (doc/notes/mod-dc-solver-options.md) and the run
        times of the last CI run in the README. mod_dc runs at reltol 2e-4
        on the limited ngspice, the loosest setting that kept the supply
-       power within 0.1%. CIRUN_Z1
+       power within 0.1%. On the merged cells a run took 67 to 76
+       processor minutes, so the budget is missed (mod_dc_run_time).
    * - Z2
      - high
      - The modulator on the extracted pair ran 1.48 times as long as on the
@@ -276,8 +277,12 @@ built; Z3 to Z8 are not yet, and their rows say so.
        fingers merged (tools/merge_fingers.py into build/merged/), and the
        analog configurations keep Magic's own.
      - tests/test_merge_fingers.py, doc/notes/merged-fingers.md, and
-       int1_step and ota_ac on both netlists at every corner in the CI run
-       (README). CIRUN_Z2
+       int1_step and ota_ac on both netlists at every corner in the
+       .ci/run of commit 6791eac (README): within 0.31 degrees and 0.01 dB,
+       and within 0.07 ns but at tt, where the settling differs by 0.60 ns.
+       In the same run branch_signs and ota_offset failed on the merged
+       cells, so signoff/beltim.toml simulates the schematics again and
+       modulator_extracted is pending.
    * - Z3
      - high
      - The clock generator's gap delays and late copies swing from -3.41 V
@@ -337,7 +342,8 @@ built; Z3 to Z8 are not yet, and their rows say so.
        the held voltages, one within the step passes unchanged, a library
        without the OSDI 0.4 descriptor stops the run), and the stock and
        limited windows at every corner and sample
-       (doc/notes/mod-dc-newton-limiter.md). CIRUN_Z9
+       (doc/notes/mod-dc-newton-limiter.md), and whole limited runs at the
+       four corners that repeat the stock figures.
    * - V1
      - high
      - After the logic repairs no stock reference is left for the design
@@ -366,8 +372,9 @@ built; Z3 to Z8 are not yet, and their rows say so.
        start from the ramp's states, so a flipped latch can move the row.
      - The model starts from the transistor run's four states at clock 20.
      - model/mod_dc.py (transistor_start, tested in
-       tests/test_mod_dc_command.py) and the model_agreement row at tt.
-       CIRUN_V3
+       tests/test_mod_dc_command.py) and the model_agreement row at tt:
+       1.404% on the schematics with the limiter, 5.949% on the merged
+       cells in the .ci/run of commit 6791eac.
    * - V4
      - medium
      - Merging fingers was said to cut the gate fringe capacitance to 1/ng.
@@ -382,4 +389,4 @@ built; Z3 to Z8 are not yet, and their rows say so.
        and reltol 2e-4 judged next.
      - The options study (doc/notes/mod-dc-solver-options.md), which judged
        reltol 2e-4 and 1e-3 and a 10 ns step cap on 5.05 us windows and
-       timed one whole merged run at tt. CIRUN_V5
+       timed one whole merged run at tt (1.07 times the schematic's).

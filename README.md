@@ -64,7 +64,7 @@ The pictures are made by `make plots` (layout/render.py). The drawn cells are co
 
 ## Simulation
 
-The configurations of the drawn cells (signoff/ota.toml, signoff/int1_pair.toml) simulate Magic's extracted netlists. The modulator's configuration, signoff/beltim.toml, simulates the same extractions with the parallel fingers of each transistor merged into one device, which make writes to `build/merged/` after `signoff extract` (tools/merge_fingers.py, doc/notes/merged-fingers.md). Magic lists every finger as a transistor of its own (180 in the OTA and 520 in the pair, against 29 and 218 merged), and each PSP instance costs its evaluation and about seven inner nodes. Every capacitance of the extraction is kept. The blocks that are not drawn (ota2, bias, comparator, clkgen, int2 and the gates) run their schematics with estimated wire loads.
+The configurations of the drawn cells (signoff/ota.toml, signoff/int1_pair.toml) simulate Magic's extracted netlists. make also writes the same extractions with the parallel fingers of each transistor merged into one device to `build/merged/` after `signoff extract` (tools/merge_fingers.py, doc/notes/merged-fingers.md). Magic lists every finger as a transistor of its own (180 in the OTA and 520 in the pair, against 29 and 218 merged), and each PSP instance costs its evaluation and about seven inner nodes, while every capacitance of the extraction is kept. signoff/beltim.toml still simulates the schematics with estimated wire loads. In the `.ci/run` of commit 6791eac it simulated the OTA and int1_pair as their merged extractions, and every locked row held, but two of the project's own rows that the schematics meet failed there, so the modulator on the extracted cells stays on the pending list (modulator_extracted, results below).
 
 mod_dc runs ngspice with the project's Newton limiter for OSDI devices, `build/tools/newton_limit.so` from tools/newton_limit.c, loaded ahead of ngspice (LD_PRELOAD). In the transient it holds every node voltage of a device within 1 V of the voltage that the device saw at its previous Newton iterate, evaluates it there, and returns OSDI's limited flag, which ngspice counts as not converged, so a converged time point still solves the kit's unchanged equations. The kit's PSP models have no limiting between iterates, and ngspice 45 starts the retry of a rejected step of an OSDI device from the failed iterate, so a transistor that turns on into a node held only by its capacitance can throw it tens of volts in one iterate and stop the run with a NaN (doc/notes/mod-dc-timestep-nan.md). With the limiter, mod_dc runs at reltol 2e-4 instead of 1e-4, which takes 77% of the Newton iterations and which stopped stock ngspice in the supply ramp of a mismatch sample (doc/notes/mod-dc-run-time.md). Looser settings took as little as a quarter of the iterations but moved the supply power by more than the 0.1% that a setting may move it. The limiter was validated against stock ngspice and the options against the earlier ones at every corner and mismatch sample (doc/notes/mod-dc-newton-limiter.md, doc/notes/mod-dc-solver-options.md). The plain-deck benches that signoff runs itself use stock ngspice. signoff/pending lists the limiter as the `tool:` row mod_dc_newton_limiter, so that every CI run prints it.
 
@@ -101,7 +101,7 @@ The figures below come from the runs named in each table. "Extracted" figures si
 
 ### Drawn cells, extracted
 
-From `signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` in the `.ci/run` of commit CICOMMIT on a clean clone, on 2026-12-21, on Magic's extracted netlists. Both ended SIGNOFF PASS, with DRC and LVS passing on both cells and the planted layout fault caught.
+From `signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` in the `.ci/run` of commit 6791eac on a clean clone, on 2026-12-21, on Magic's extracted netlists. Both ended SIGNOFF PASS, with DRC and LVS passing on both cells and the planted layout fault caught.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -112,7 +112,7 @@ From `signoff run signoff/ota.toml` and `signoff run signoff/int1_pair.toml` in 
 
 In signoff/ota.toml the two int1 configurations run the extracted OTA and the two int2 configurations the schematic of ota2, which is not drawn (pending), so the worst phase margin at tt, ss_hot and ss_cold (int2 holding) and the worst gain are ota2's schematic figures. The extracted OTA alone reads, at the four corners, 97.62, 105.09, 102.24 and 91.73 degrees integrating and 80.74, 83.68, 81.48 and 78.01 degrees holding in int1, with 79.0, 76.6, 79.2 and 80.74 dB. The extracted netlists hold 1.12 pF of wiring capacitance in the OTA and 10.6 pF in the pair, both OTA copies included. The first redraw at the 62.5 fF unit read 85 ns at ss_hot on the extracted pair, because the common-mode loop was slow at the doubled load and the fan-out coupled clock lines into one side of it. Half of each sink now sits under cmgate, the sense and reference capacitors are twice as large, and the fan-out keeps the inputs and cmfb columns clear of clocks (doc/notes/int1-settling-62fF-unit.md). The planted layout fault ota_quad_drain (a drain of the crossed input quad on the wrong folding node) was caught by LVS.
 
-The same benches in signoff/beltim.toml run the merged netlists (build/merged/) in the same CI run. Each cell below gives Magic's figure, then the merged one:
+The same benches ran on the merged netlists (build/merged/) in signoff/beltim.toml of the same CI run. Each cell below gives Magic's figure, then the merged one:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
@@ -124,41 +124,47 @@ The same benches in signoff/beltim.toml run the merged netlists (build/merged/) 
 
 The phase margins agree within 0.31 degrees and the gains within 0.01 dB, inside the 0.5 degrees and 0.2 dB allowed between the two netlists. The settling agrees within 0.07 ns at ss_hot, ss_cold and ff_cold, but at tt the merged pair settles 0.60 ns sooner, over the 0.5 ns allowed. Near 0.1% the error falls by only about 0.017% of the step a nanosecond, so a difference of about 0.01% of the step in the tail (0.07 mV) moves the crossing by this much, and the merged input pair (one device of ng = 40 a side) couples source to drain more than forty separate fingers (doc/notes/merged-fingers.md). Merging the pair's fingers into fewer than forty a device was not tried.
 
-### Modulator and blocks, schematic
+### Modulator and blocks, on the merged extracted cells
 
-From `signoff run signoff/beltim.toml` in the same `.ci/run` of commit 69ef514, schematic, with the first stage on the 62.5 fF unit, ota in int1 and ota2 in int2. mod_dc is the command bench `python3 -m model.mod_dc`, which runs the 200-clock deck and then the model (model_agreement).
+From `signoff run signoff/beltim.toml` in the `.ci/run` of commit 6791eac on a clean clone, in which signoff/beltim.toml named the OTA and int1_pair with `extracted` pointing at their merged netlists. The OTA and int1_pair ran as merged extractions in every bench, and ota2, int2, the comparators, the clock generator and the bias as schematics. mod_dc is the command bench `python3 -m model.mod_dc --options reltol=2e-4` on the limited ngspice, which runs the 200-clock deck and then the model from the transistors' states at clock 20 (model_agreement). The landed configuration returns to the schematics, because this run ended SIGNOFF FAIL on two of the project's own rows:
+
+| row | limit | figure | on the schematics, commit 69ef514 |
+| --- | --- | --- | --- |
+| branch_signs, capacitors whose charge packet has the wrong sign or size | at most 0 | 1: path A's resonator packet (int1a_own_x2) reads -0.0006 against -0.003, outside the 30% allowed; path B's is within it | 0 |
+| ota_offset, 3 sigma about the mean of 30 samples | at most 2 mV | -2.235 mV on the extracted OTA | -1.602 to 1.703 mV |
+
+Both are open. The resonator capacitor of each path is a single 12 fF plate, and LVS matches the pair, so the small packet of path A comes from the extracted wiring around it, which was not traced. The 30-sample estimate of 3 sigma scatters by about 13% at one sigma, and the model's match analysis gives 1.84 mV on the same merged OTA, but the row is judged as measured. The other rows of the run:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | tt, four mismatch samples |
 | --- | --- | --- | --- | --- | --- | --- |
 | ota_dc_gain, worst of four configurations | at least 50 dB | 79.0 | 76.6 | 79.2 | 80.73 | |
-| ota_phase_margin, worst of four configurations | at least 55 deg | 79.56 | 80.7 | 79.19 | 77.66 | |
-| cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.14 | 87.26 | 87.18 | 86.96 | |
-| int1_settling to 0.1% of the settled value | at most 80 ns | 43.4 | 62.42 | 49.04 | 33.22 | |
-| mod_dc_typical and mod_dc_corners, error of the mean | at most 1% FS at tt, 2% FS | 0.5556 | 0.0 | 0.0 | 0.0 | 0.0 to 0.5556 |
-| power | at most 5 mW at tt | 3.9876 | 3.5854 | 3.5791 | 4.4126 | 3.9477 to 4.0560 |
-| startup | at most 3 us | 1.0995 | 0.9995 | 0.7995 | 1.0995 | 0.9995 to 1.6995 |
-| model_agreement, x1A RMS model against transistors | at most 10% at tt | 2.770 | 0.768 | 0.964 | 2.422 | 4.651 to 15.665 |
-| x1 and x2 peak, differential (printed only) | | 0.893, 0.496 V | 0.812, 0.417 V | 0.824, 0.490 V | 0.947, 0.453 V | at most 1.002, 0.845 V |
-| ota_offset and ota2_offset (own rows), 3 sigma about the mean of 30 samples | at most 2 mV | 1.7035, 1.417 | | | | |
+| ota_phase_margin, worst of four configurations | at least 55 deg | 79.56 | 80.7 | 79.19 | 77.97 | |
+| cmfb_phase_margin, worst of four configurations | at least 55 deg | 87.19 | 87.3 | 87.22 | 87.01 | |
+| int1_settling to 0.1% of the settled value | at most 80 ns | 49.38 | 71.03 | 55.19 | 38.64 | |
+| mod_dc_typical and mod_dc_corners, error of the mean | at most 1% FS at tt, 2% FS | 0.5556 | 0.5556 | 0.5556 | 0.5556 | 0 in each |
+| power | at most 5 mW at tt | 4.1112 | 3.6876 | 3.6803 | 4.5587 | 4.0721 to 4.1809 |
+| startup | at most 3 us | 1.2995 | 1.6995 | 0.8995 | 1.0995 | 1.0995, 1.4995, not reached in samples 1 and 3 (printed only) |
+| model_agreement, x1A RMS model against transistors | at most 10% at tt | 5.949 | 7.851 | 0.676 | 7.771 | 1.963 to 9.446 |
+| x1 and x2 peak, differential (printed only) | | 0.772, 0.472 V | 0.696, 0.435 V | 0.713, 0.438 V | 0.809, 0.468 V | at most 0.827, 0.550 V |
 
-model_agreement is judged at tt without mismatch, as the row says. The model runs without offsets, so in the mismatch samples, whose OTAs carry their own offsets, it reads up to 15.7% from the transistors. The stretch rows comparator_decision (at most 1.672 ns), clock_gap (at least 4.614 ns) and sampling_skew (at most 0.0737 ns) were met in the same run. The blocks' short benches ran at nine crossed corners outside CI with the first-cut sizes (doc/crossed_corners.md), and were not run again on the present sizes. The datasheet (doc/datasheet.md) has every row of the run, with the output delays of DA and DB.
+model_agreement is judged at tt without mismatch, as the row says. The model runs without offsets, so in the mismatch samples, whose OTAs carry their own offsets, it reads further from the transistors. The startup row is judged at the four corners. In mismatch samples 1 and 3 the outputs of int2 kept a common mode 51.5 and 52.6 mV from VCM to the end of the run, just outside the 50 mV window of the start-up figure, so the printed figure never settled there (doc/notes/mod-dc-sample-startup.md). The stretch rows comparator_decision (at most 1.672 ns), clock_gap (at least 4.614 ns) and sampling_skew (at most 0.0737 ns) were met in the same run, and ota2_offset read -1.792 to 1.417 mV. The blocks' short benches ran at nine crossed corners outside CI with the first-cut sizes (doc/crossed_corners.md), and were not run again on the present sizes. The datasheet (doc/datasheet.md) has every row of the run, with the output delays of DA and DB.
 
 ### Behavioural model
 
-The model (doc/model.md) runs the two-path event equations with finite OTA gain, incomplete settling and slewing of the first integrator, the 3-sigma offsets of ota and ota2, 3-sigma path mismatch, sampling skew and a sampled-noise estimate from kT/C and .noise. Its command bench, `model`, takes every parameter from ngspice runs of the blocks at the same corner, through the signoff header and netlist. From the `model` bench in the `.ci/run` of commit 69ef514 (model, on schematic block figures):
+The model (doc/model.md) runs the two-path event equations with finite OTA gain, incomplete settling and slewing of the first integrator, the 3-sigma offsets of ota and ota2, 3-sigma path mismatch, sampling skew and a sampled-noise estimate from kT/C and .noise. Its command bench, `model`, takes every parameter from ngspice runs of the blocks at the same corner, through the signoff header and netlist, so the first stage's figures come from the merged extracted OTA and the second stage's from the schematic of ota2. The pair's capacitors are still read from its schematic (design review, Z7). From the `model` bench in the `.ci/run` of commit 6791eac (model, with the merged extracted OTA):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| sndr | at least 64 dB | 65.00 | 65.13 | 65.38 | 64.98 |
-| state_swing | at most 1.2 V | 0.954 | 1.142 | 0.999 | 1.035 |
-| sndr_stretch | at least 70 dB | 65.00 | 65.13 | 65.38 | 64.98 (missed, stretch) |
-| fold_rejection (stretch) | at least 40 dB | 65.58 | 56.49 | 67.11 | 65.22 |
+| sndr | at least 64 dB | 64.98 | 65.00 | 65.24 | 64.90 |
+| state_swing | at most 1.2 V | 1.014 | 1.096 | 0.966 | 1.091 |
+| sndr_stretch | at least 70 dB | 64.98 | 65.00 | 65.24 | 64.90 (missed, stretch) |
+| fold_rejection (stretch) | at least 40 dB | 67.12 | 56.20 | 67.58 | 65.63 |
 
-The bench's match analysis gives 3-sigma offsets of 1.81 to 1.86 mV for ota and 1.62 to 1.70 mV for ota2. The sizes come from the k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`), which chose k = 15/16, a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. With the 31.25 fF unit and 3.5 mV offsets the same bench had read 63.59 to 63.86 dB in the `.ci/run` of commit 34ebe9f (model, on schematic block figures; doc/notes/model-sndr.md). A review of the change found that four OTAs at the current its settling needs would take 5.6 mW, so int2 has a cell of its own at the first current (doc/design_review.rst, Y1 to Y4). The planted circuit fault int2_cross_x1_size (doc/model.md), which moves the state_swing row, was caught by the faults check of the `.ci/run` of commit 69ef514, with cross_dac_crossed and decim_pairs_swapped.
+The bench's match analysis gives 3-sigma offsets of 1.81 to 1.86 mV for ota and 1.62 to 1.70 mV for ota2. On the schematics, in the `.ci/run` of commit 69ef514, sndr read 64.98 to 65.38 dB and state_swing 0.954 to 1.142 V. The sizes come from the k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`), which chose k = 15/16, a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. With the 31.25 fF unit and 3.5 mV offsets the same bench had read 63.59 to 63.86 dB in the `.ci/run` of commit 34ebe9f (model, on schematic block figures; doc/notes/model-sndr.md). A review of the change found that four OTAs at the current its settling needs would take 5.6 mW, so int2 has a cell of its own at the first current (doc/design_review.rst, Y1 to Y4). The planted circuit fault int2_cross_x1_size (doc/model.md), which moves the state_swing row, was caught by the faults check of the `.ci/run` of commit 69ef514, with cross_dac_crossed and decim_pairs_swapped. FAULTS_LINE
 
 ### Decimator
 
-From decim_bench, decim_reset and decim_flow in the `.ci/run` of commit 69ef514, which gave the same figures as the run of commit 34ebe9f and `signoff sim signoff/beltim.toml BENCH --corner tt` before. The first two simulate the RTL in Icarus against the model's decimator, and the flow's figures are OpenSTA's on the routed netlist.
+From decim_bench, decim_reset and decim_flow in the `.ci/run` of commit 6791eac, which gave the same figures as the runs of commits 69ef514 and 34ebe9f and `signoff sim signoff/beltim.toml BENCH --corner tt` before. The first two simulate the RTL in Icarus against the model's decimator, and the flow's figures are OpenSTA's on the routed netlist.
 
 | row | limit | figure |
 | --- | --- | --- |
@@ -176,13 +182,18 @@ The slow corner is the kit's sg13g2_stdcell_slow_1p08V_125C and the fast one sg1
 
 ### Run time
 
-One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's parameter decks (46 to 100 s) and the model. In the `.ci/run` of commit 69ef514 on a clean clone, eight at once on eight cores while the other benches waited, each transistor run took:
+One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's parameter decks and the model. In the `.ci/run` of commit 6791eac on a clean clone, on the merged extracted cells at reltol 2e-4 with the limiter, on this machine's eight cores, the eight runs went at once while the other benches of signoff/beltim.toml waited. For their first 64 to 75 minutes they also shared the cores with ten, then eight, then four study runs of mod_dc outside CI, so their wall times are longer than CI alone would give. The processor minutes are each run's own and do not depend on the load.
 
 | run | tt | ss_hot | ss_cold | ff_cold | tt samples 1 to 4 |
 | --- | --- | --- | --- | --- | --- |
-| minutes | 83.7 | 79.5 | 83.3 | 88.7 | 79.8, 80.7, 79.6, 78.4 |
+| wall minutes | 100.7 | 96.4 | 100.2 | 104.6 | 96.4, 96.7, 96.1, 94.6 |
+| processor minutes | 72.0 | 66.7 | 71.1 | 75.9 | 73.6, 74.0, 73.9, 73.1 |
+| Newton iterations | 522,171 | 495,292 | 524,561 | 554,118 | 520,785 to 524,913 |
+| limited evaluations | 73,997 | 58,801 | 71,696 | 99,913 | 70,497 to 75,276 |
 
-The whole `.ci/run` took 6292 s (104.9 minutes) of the 120 allowed, of which the spec check of signoff/beltim.toml took 94 minutes and its faults check 9 minutes. The plan's budget is 40 minutes a run with eight at once (goal 25), and the specification aims at 30 minutes for CI, so both are missed. Looser solver tolerances end in a NaN in the Newton solution: an iterate runs away from a node held only by its capacitance, because the kit's PSP has no voltage limiting between Newton iterates and ngspice restarts a rejected step from its last iterate (doc/notes/mod-dc-timestep-nan.md). With a limiter of 1 V per iterate loaded into ngspice for a trial, chgtol 1e-13 cut the Newton iterations of the first 5 us by about 44%, which would bring a run near 45 minutes; that needs a PSP build with limiting or a simulator that restarts from the last accepted point, so no tolerance was relaxed. mod_dc runs on the schematics, because the extracted cells made it 1.48 times slower (doc/notes/mod-dc-extracted.md). Both stand on the pending list.
+The spec check of signoff/beltim.toml took 6839 s (114 minutes) in that run, and its processes used about 680 processor minutes up to the faults check (read every 5 s from /proc, so an estimate), of which the eight mod_dc runs took 580. The whole `.ci/run` with the faults check took CITOTAL. No `.ci/run` of the landed commit, whose signoff/beltim.toml simulates the schematics at reltol 2e-4 with the limiter, was run to its end here. The stock runs of the schematics at reltol 1e-4 took 78 to 89 minutes each with eight at once in the `.ci/run` of commit 69ef514, and the windows put reltol 2e-4 at 77% of their Newton iterations (doc/notes/mod-dc-solver-options.md).
+
+The plan's budget is 20 processor minutes for one run on the merged cells, at most 240 processor minutes for the whole `.ci/run` (goal 160) so that two cores finish it within 120 minutes, and at most 90 minutes on eight cores. A run at reltol 2e-4 on the merged cells took 67 to 76 processor minutes with eight at once, so the budget is missed and mod_dc_run_time stays on the pending list. reltol 1e-3 with chgtol 1e-13 took a quarter of the Newton iterations of the deck's own options and would meet it (about 48 minutes a run with eighteen runs on the eight cores, schematic), but it reads the supply power 0.4 to 2.9% higher than reltol 1e-4 at every corner, where a setting may move it by 0.1% (doc/notes/mod-dc-solver-options.md). The merged netlists ran 1.07 times as long as the schematics in that comparison, where Magic's own netlist had run 1.69 times as long (design review, Z2).
 
 ## Running it
 
@@ -211,4 +222,4 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 
 ## Status
 
-Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn first-stage OTA and first-stage pair with their configurations of kind analog, the behavioural model with every effect of the specification, its tone analysis, the k study and its command bench, the sinc3 decimator with its bench, reset test and flow, and four planted faults (cross_dac_crossed and int2_cross_x1_size in circuits, ota_quad_drain in the layout, decim_pairs_swapped in the logic). Not built yet: the layout of ota2. The datasheet is doc/datasheet.md. The modulator bench runs on the schematics. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn first-stage OTA and first-stage pair with their configurations of kind analog, the behavioural model with every effect of the specification, its tone analysis, the k study and its command bench, the sinc3 decimator with its bench, reset test and flow, and four planted faults (cross_dac_crossed and int2_cross_x1_size in circuits, ota_quad_drain in the layout, decim_pairs_swapped in the logic). mod_dc runs on the project's Newton limiter for OSDI devices. The modulator's benches simulate the schematics, because on the merged extractions two of the project's own rows failed (modulator_extracted). Not built yet: the layout of ota2, the clock generator's repair of its overshoot, the comparator's repair of its memory, the model's flicker noise and its path mismatch from the extracted pair, and the datasheet's summary sections (design review, Z3 to Z8). The datasheet is doc/datasheet.md. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.

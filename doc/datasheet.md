@@ -128,7 +128,7 @@ From the .ci/run of commit 69ef514 on a clean clone, 2026-12-21.
 
 <!-- end of characteristics -->
 
-Every locked row is met. The model takes the 3-sigma offsets of its match analysis (1.81 to 1.86 mV for ota, 1.62 to 1.70 mV for ota2) and 3-sigma path mismatch of the 62.5 fF unit. The rows of ota in signoff/ota.toml are the worst of four configurations, of which the two of int1 run the extracted OTA and the two of int2 the schematic of ota2, which is not drawn. The whole modulator's rows come from the schematics, with the wire estimates, because mod_dc on the extracted cells took 1.48 times as long (doc/notes/mod-dc-extracted.md). model_agreement is judged at tt without mismatch, where the model and the transistors both run without offsets. In the four mismatch samples of the same run the model, which keeps zero offsets there, reads 4.65% to 15.67% from the transistors.
+Every locked row is met. The model takes the 3-sigma offsets of its match analysis (1.81 to 1.86 mV for ota, 1.62 to 1.70 mV for ota2) and 3-sigma path mismatch of the 62.5 fF unit. The rows of ota in signoff/ota.toml are the worst of four configurations, of which the two of int1 run the extracted OTA and the two of int2 the schematic of ota2, which is not drawn. The whole modulator's rows in this table come from the schematics, with the wire estimates, at reltol 1e-4 on stock ngspice. mod_dc now runs at reltol 2e-4 on ngspice with the project's Newton limiter for OSDI devices (README, Simulation), with which the whole runs at the four corners gave these figures again at reltol 1e-4 (doc/notes/mod-dc-newton-limiter.md). model_agreement is judged at tt without mismatch, where the model and the transistors both run without offsets. In the four mismatch samples of the same run the model, which keeps zero offsets there, reads 4.65% to 15.67% from the transistors; it now starts from the transistors' states at clock 20.
 
 ## Curves
 
@@ -146,4 +146,4 @@ The model curves come from the ideal event equations at k = 15/16 over 32,768 pa
 
 ![int1_pair layout](int1_pair_layout.png)
 
-The first-stage OTA (165.0 um by 64.6 um) and int1_pair (426.6 um by 358.3 um) are drawn. int1_pair holds two mirrored OTA copies, the switches and selection gates of both paths, and the 184 first-stage units of 62.5 fF in a common-centroid array with a dummy ring and Cf1 crossed about its centre. int2's OTA (ota2), the second stages, comparators, clock generator and bias are not drawn, and the modulator's rows are simulated on their schematics with estimated wire loads.
+The first-stage OTA (165.0 um by 64.6 um) and int1_pair (426.6 um by 358.3 um) are drawn. int1_pair holds two mirrored OTA copies, the switches and selection gates of both paths, and the 184 first-stage units of 62.5 fF in a common-centroid array with a dummy ring and Cf1 crossed about its centre. int2's OTA (ota2), the second stages, comparators, clock generator and bias are not drawn. The modulator's rows are simulated on the schematics with estimated wire loads. A run of the modulator's configuration on the drawn cells' merged extractions met every locked row but failed two of the project's own rows (README, Modulator and blocks, on the merged extracted cells).

@@ -1,6 +1,6 @@
 # Merged fingers in the extracted netlists
 
-Magic's netlist of a drawn cell lists every finger of a transistor as a device of its own, and each PSP instance brings its own evaluation and about seven inner nodes. tools/merge_fingers.py joins each group of parallel fingers (the same model, gate, bulk and length, and the same drain and source in either order) into one device with w, ng and the junction areas and perimeters summed, the areas of a flipped finger going to the other side, and copies every other line, every capacitance included. make writes the merged netlists to build/merged/ after `signoff extract`, and signoff/beltim.toml simulates them (`extracted`). signoff/ota.toml and signoff/int1_pair.toml keep Magic's own netlist.
+Magic's netlist of a drawn cell lists every finger of a transistor as a device of its own, and each PSP instance brings its own evaluation and about seven inner nodes. tools/merge_fingers.py joins each group of parallel fingers (the same model, gate, bulk and length, and the same drain and source in either order) into one device with w, ng and the junction areas and perimeters summed, the areas of a flipped finger going to the other side, and copies every other line, every capacitance included. make writes the merged netlists to build/merged/ after `signoff extract`. signoff/ota.toml and signoff/int1_pair.toml keep Magic's own netlist. signoff/beltim.toml named the merged netlists (`extracted`) in the `.ci/run` of commit 6791eac, where two of the project's own rows failed (README), so it simulates the schematics again.
 
 | cell | transistors in Magic's netlist | merged | schematic |
 | --- | --- | --- | --- |
