@@ -160,7 +160,7 @@ The model (doc/model.md) runs the two-path event equations with finite OTA gain,
 | sndr_stretch | at least 70 dB | 64.98 | 65.00 | 65.24 | 64.90 (missed, stretch) |
 | fold_rejection (stretch) | at least 40 dB | 67.12 | 56.20 | 67.58 | 65.63 |
 
-The bench's match analysis gives 3-sigma offsets of 1.81 to 1.86 mV for ota and 1.62 to 1.70 mV for ota2. On the schematics, in the `.ci/run` of commit 69ef514, sndr read 64.98 to 65.38 dB and state_swing 0.954 to 1.142 V. The sizes come from the k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`), which chose k = 15/16, a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. With the 31.25 fF unit and 3.5 mV offsets the same bench had read 63.59 to 63.86 dB in the `.ci/run` of commit 34ebe9f (model, on schematic block figures; doc/notes/model-sndr.md). A review of the change found that four OTAs at the current its settling needs would take 5.6 mW, so int2 has a cell of its own at the first current (doc/design_review.rst, Y1 to Y4). The planted circuit fault int2_cross_x1_size (doc/model.md), which moves the state_swing row, was caught by the faults check of the `.ci/run` of commit 69ef514, with cross_dac_crossed and decim_pairs_swapped. FAULTS_LINE
+The bench's match analysis gives 3-sigma offsets of 1.81 to 1.86 mV for ota and 1.62 to 1.70 mV for ota2. On the schematics, in the `.ci/run` of commit 69ef514, sndr read 64.98 to 65.38 dB and state_swing 0.954 to 1.142 V. The sizes come from the k study (doc/k_study.md, `python3 -m model.k_study --offsets 2 3 3.33 4 5`), which chose k = 15/16, a 62.5 fF unit and a 2 mV offset, for 65.17 dB and 1.010 V in the ideal event equations. With the 31.25 fF unit and 3.5 mV offsets the same bench had read 63.59 to 63.86 dB in the `.ci/run` of commit 34ebe9f (model, on schematic block figures; doc/notes/model-sndr.md). A review of the change found that four OTAs at the current its settling needs would take 5.6 mW, so int2 has a cell of its own at the first current (doc/design_review.rst, Y1 to Y4). The planted circuit fault int2_cross_x1_size (doc/model.md), which moves the state_swing row, was caught by the faults check of the `.ci/run` of commit 69ef514, with cross_dac_crossed and decim_pairs_swapped. In the `.ci/run` of commit 6791eac, on the merged cells, all three faults of signoff/beltim.toml were caught again (537 s), with cross_dac_crossed now checked on the schematics by `make branch-sign`.
 
 ### Decimator
 
@@ -191,7 +191,7 @@ One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's
 | Newton iterations | 522,171 | 495,292 | 524,561 | 554,118 | 520,785 to 524,913 |
 | limited evaluations | 73,997 | 58,801 | 71,696 | 99,913 | 70,497 to 75,276 |
 
-The spec check of signoff/beltim.toml took 6839 s (114 minutes) in that run, and its processes used about 680 processor minutes up to the faults check (read every 5 s from /proc, so an estimate), of which the eight mod_dc runs took 580. The whole `.ci/run` with the faults check took CITOTAL. No `.ci/run` of the landed commit, whose signoff/beltim.toml simulates the schematics at reltol 2e-4 with the limiter, was run to its end here. The stock runs of the schematics at reltol 1e-4 took 78 to 89 minutes each with eight at once in the `.ci/run` of commit 69ef514, and the windows put reltol 2e-4 at 77% of their Newton iterations (doc/notes/mod-dc-solver-options.md).
+The spec check of signoff/beltim.toml took 6839 s (114 minutes) in that run, and its processes used about 680 processor minutes up to the faults check (read every 5 s from /proc, so an estimate), of which the eight mod_dc runs took 580. The whole `.ci/run` took 7494 s (124.9 minutes) with the study runs beside it, and exited non-zero on the two failed rows; its faults check took 537 s. No `.ci/run` of the landed commit, whose signoff/beltim.toml simulates the schematics at reltol 2e-4 with the limiter, was run to its end here. The stock runs of the schematics at reltol 1e-4 took 78 to 89 minutes each with eight at once in the `.ci/run` of commit 69ef514, and the windows put reltol 2e-4 at 77% of their Newton iterations (doc/notes/mod-dc-solver-options.md).
 
 The plan's budget is 20 processor minutes for one run on the merged cells, at most 240 processor minutes for the whole `.ci/run` (goal 160) so that two cores finish it within 120 minutes, and at most 90 minutes on eight cores. A run at reltol 2e-4 on the merged cells took 67 to 76 processor minutes with eight at once, so the budget is missed and mod_dc_run_time stays on the pending list. reltol 1e-3 with chgtol 1e-13 took a quarter of the Newton iterations of the deck's own options and would meet it (about 48 minutes a run with eighteen runs on the eight cores, schematic), but it reads the supply power 0.4 to 2.9% higher than reltol 1e-4 at every corner, where a setting may move it by 0.1% (doc/notes/mod-dc-solver-options.md). The merged netlists ran 1.07 times as long as the schematics in that comparison, where Magic's own netlist had run 1.69 times as long (design review, Z2).
 
