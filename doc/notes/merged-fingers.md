@@ -12,3 +12,7 @@ The sums of w per model and the total capacitance outside the transistors are th
 The OTA alone at tt, at its operating point in unity feedback with 1 pF loads (a deck outside signoff), gave the same operating point within 2 uV and the same supply current on both netlists, 78.997 and 78.994 dB of gain, and 153.46 and 153.01 MHz of unity-gain frequency. The phase margin moved from 60.16 to 59.10 degrees. Nearly all of that difference comes from the input pair: with its fingers kept apart and everything else merged, the deck read 60.11 degrees. One PSP device of ng = 40 couples its source to its drain by more than forty devices of one finger with the same summed sizes (297 against 245 fF on one half of the pair with the junction areas set to zero), so the merged netlist is not exactly Magic's at high frequency. The schematic draws the pair as ng = 40 too. In ota_ac's configurations at tt the merged OTA read 97.41 and 80.80 degrees where Magic's read 97.62 and 80.74 degrees (int1 integrating and holding, the ota_ac deck with only the OTA's netlist swapped), within the 0.5 degrees allowed between the two. The README gives both netlists' figures at every corner from the CI run.
 
 In the CI run the two netlists agreed within 0.31 degrees and 0.01 dB in ota_ac and cmfb_ac at every corner, and int1_step within 0.07 ns at ss_hot, ss_cold and ff_cold. At tt the merged pair settled to 0.1% in 49.38 ns against 49.98 ns on Magic's netlist, 0.60 ns apart where 0.5 ns is allowed. Near the 0.1% band the error falls by about 0.017% of the step a nanosecond, so a tail 0.01% of the step smaller crosses it 0.6 ns sooner. The likely cause is the same input-pair coupling. A cap on the fingers a merged device may hold, which brings the pair's coupling back within 1% of the separate fingers at two fingers a device, was not tried, and the miss stands.
+
+## Two rows failed on the merged cells
+
+With signoff/beltim.toml on the merged netlists (`.ci/run` of commit 6791eac, extracted), branch_signs found path A's resonator packet (int1a_own_x2) at -0.0006 against -0.003, outside the 30% it allows, while path B's was within it, and ota_offset read -2.235 mV at 3 sigma of 30 samples against 2 mV. Both rows pass on the schematics. LVS matches the pair, so the resonator's small packet comes from the extracted wiring around its single 12 fF plate, and the offset may be the 30-sample estimate's scatter (about 13% at one sigma) about the 1.84 mV that the model's match analysis gives on the same OTA. Neither cause was traced, so signoff/beltim.toml simulates the schematics again and modulator_extracted stays pending.
