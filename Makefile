@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup tools layout merged plots run test sim study pytest branch-sign crossed decim-bench decim-reset decim-flow clean
+.PHONY: all setup tools layout merged plots run test sim study extracted-run pytest branch-sign crossed decim-bench decim-reset decim-flow clean
 
 all: test
 
@@ -109,12 +109,18 @@ crossed:
 	done; done; exit $$status
 
 # solver settings of mod_dc outside CI, each case into build/study/NAME at every corner
-# and sample: make study NAME=stock STEP=0, make study NAME=loose OPTIONS="reltol=1e-3";
+# and sample: make study NAME=stock STEP=0, make study NAME=loose OPTIONS="reltol=1e-3",
+# make study NAME=one LOOSE=none (one tolerance to the end);
 # python3 -m model.solver_study build/study/A build/study/B compares two of them
 STUDY_BENCH ?= window
 study: tools
-	MOD_DC_STEP="$(STEP)" MOD_DC_OPTIONS="$(OPTIONS)" MOD_DC_MAX_STEP="$(MAX_STEP)" \
+	MOD_DC_STEP="$(STEP)" MOD_DC_OPTIONS="$(OPTIONS)" MOD_DC_LOOSE="$(LOOSE)" MOD_DC_MAX_STEP="$(MAX_STEP)" \
 	  signoff sim benches/mod_dc_study.toml $(STUDY_BENCH) -j $$(nproc) --out build/study/$(NAME)
+
+# mod_dc on the merged extractions of the drawn cells, outside CI, one corner at a time
+CORNER ?= tt
+extracted-run: tools merged
+	signoff sim benches/beltim_merged.toml mod_dc --corner $(CORNER) --out build/extracted-run/$(CORNER)
 
 # the decimator: its RTL against the model's words, its reset test in Icarus, and its
 # flow through OpenROAD at the slow and fast corners, each judged by its rows

@@ -54,25 +54,36 @@ cdb db 0 20f
 * signoff/beltim.toml runs the deck at reltol 2e-4 on ngspice with the project's
 * Newton limiter (doc/notes/mod-dc-solver-options.md)
 .option method=gear reltol=1e-4 trtol=20 klu
+.tran 2n 41.05u
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* a line each simulated microsecond shows the progress of the run in its log
+* a line each simulated microsecond shows the progress of the run in its log.
+* The pauses fall 50 ns after a rising edge, where the phase has settled. From the
+* seventh pause on, after the power window of clocks 21 to 30, the run goes on at a
+* looser tolerance, which reads the supply current a few percent off but keeps
+* the decisions and states (doc/notes/mod-dc-two-tolerances.md). A resume after
+* the end would start the transient again, so the loop resumes only while paused
 let step = 1u
-let next = step
+let next = 1.05u
+let pause = 1
 stop when time > $&next
-tran 2n 41.05u
+run
 repeat 40
-  if time[length(time) - 1] < next
+  if time[length(time) - 1] < next + 1e-15
     break
   end
-  let done = 1e6 * next
-  echo mod_dc at $&done of 41 us
+  echo mod_dc at $&pause of 41 us
   delete all
+  if pause = 7
+    option reltol=1e-3 chgtol=1e-13
+    echo mod_dc: from here on reltol=1e-3 chgtol=1e-13 at $&next s
+  end
   let next = next + step
-  if next < 40.5u
+  let pause = pause + 1
+  if next < 41u
     stop when time > $&next
   end
   resume

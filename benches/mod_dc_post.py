@@ -10,6 +10,7 @@ INPUT_FS = 0.4
 RAMP_END = 1e-6
 FIRST_CLOCK = 21
 LAST_CLOCK = 200
+POWER_CLOCKS = 10
 CM_WINDOW = 0.05
 BIAS_WINDOW = 0.1
 OTA_OUTPUTS = [("x1ap", "x1an"), ("x1bp", "x1bn"), ("x2ap", "x2an"), ("x2bp", "x2bn")]
@@ -54,12 +55,21 @@ def dc_error_pct(bits_a, bits_b):
     return 100.0 * abs(mean - INPUT_FS), kept_a.mean(), kept_b.mean()
 
 
-def mean_power_mw(table, rises):
+def mean_power_mw(table, rises, first=FIRST_CLOCK, clocks=POWER_CLOCKS):
+    # the first ten kept clocks, which the deck runs at its first, tight tolerance
     time = column(table, "time")
     energy = column(table, "energy")
-    start, stop = rises[FIRST_CLOCK - 1], rises[LAST_CLOCK]
+    start, stop = rises[first - 1], rises[first - 1 + clocks]
     spent = np.interp(stop, time, energy) - np.interp(start, time, energy)
     return 1e3 * spent / (stop - start)
+
+
+def power_drift_pct(table, rises):
+    """Change of the mean power from the first to the second half of the power window, in %."""
+    half = POWER_CLOCKS // 2
+    early = mean_power_mw(table, rises, FIRST_CLOCK, half)
+    late = mean_power_mw(table, rises, FIRST_CLOCK + half, half)
+    return 100.0 * (late / early - 1.0)
 
 
 def peak_states(table, rises):
@@ -122,6 +132,7 @@ def main():
         bits_a, bits_b, rises, falls = path_bits(table)
         error, mean_a, mean_b = dc_error_pct(bits_a, bits_b)
         power = mean_power_mw(table, rises)
+        drift = power_drift_pct(table, rises)
         startup, unsettled = startup_us(table, rises, falls)
         x1_peak, x2_peak = peak_states(table, rises)
         da_delays = output_delays(table, rises, falls, "da", rises)
@@ -136,6 +147,7 @@ def main():
     print(f"mean_a = {mean_a:.4f}")
     print(f"mean_b = {mean_b:.4f}")
     print(f"power_mw = {power:.4f}")
+    print(f"power_drift_pct = {drift:.4f}")
     print(f"x1_peak_v = {x1_peak:.4f}")
     print(f"x2_peak_v = {x2_peak:.4f}")
     print(f"da_delay_min_ns = {da_delays[0]:.3f}")

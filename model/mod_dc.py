@@ -26,10 +26,14 @@ LIMITER = ROOT / "build" / "tools" / "newton_limit.so"
 LIMITER_MODELS = 4
 LIMITER_SUMMARY = re.compile(
     r"newton_limit: (\d+) osdi models, (\d+) evaluations, (\d+) limited, (\d+) newton iterates, step (\S+) V")
-TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+LOOSE = re.compile(r"^(\s*)option\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+LOOSE_ECHO = re.compile(r"^(\s*)echo mod_dc: from here on .*$", re.MULTILINE)
 OPTION = re.compile(r"^\.options?\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 ITERATIONS = re.compile(r"^\s*(Total iterations|Transient iterations)\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
+LOOSE_FROM = re.compile(r"^mod_dc: from here on .* at (\S+) s\s*$", re.MULTILINE)
 STATES = ["x1a", "x1b", "x2a", "x2b"]
+NEAR_DECISION_MV = 1.0
 
 
 def defined_cells(netlist_text):
@@ -88,7 +92,27 @@ def with_tran(text, stop_us=None, max_step_ns=None):
     step, stop = found[0]
     stop = f"{stop_us:g}u" if stop_us is not None else stop
     cap = f" 0 {max_step_ns:g}n" if max_step_ns is not None else ""
-    return TRAN.sub(lambda _: f"tran {step} {stop}{cap}", text, count=1)
+    return TRAN.sub(lambda _: f".tran {step} {stop}{cap}", text, count=1)
+
+
+def with_loose(text, options):
+    """The deck with options in place of the settings that its control section loosens to.
+
+    None keeps the deck's own, and "none" keeps the first tolerance to the end.
+    """
+    if options is None:
+        return text
+    found = LOOSE.findall(text)
+    if len(found) != 1:
+        raise SimulationError(f"mod_dc: the control section has {len(found)} option lines, where one was expected")
+    if options.strip().lower() == "none":
+        text = LOOSE_ECHO.sub(lambda match: f"{match.group(1)}echo mod_dc: one tolerance to the end", text, count=1)
+        return LOOSE.sub(lambda match: f"{match.group(1)}* one tolerance to the end", text, count=1)
+    for option in options.split():
+        if "=" not in option:
+            raise SimulationError(f"mod_dc: option '{option}' is not name=value")
+    text = LOOSE_ECHO.sub(lambda match: f"{match.group(1)}echo mod_dc: from here on {options.strip()} at $&next s", text, count=1)
+    return LOOSE.sub(lambda match: f"{match.group(1)}option {options.strip()}", text, count=1)
 
 
 def limiter_counts(messages, step):
@@ -109,6 +133,29 @@ def iterations(log_text):
     if "transient iterations" not in found:
         raise SimulationError("mod_dc: ngspice printed no transient iteration count")
     return found["transient iterations"]
+
+
+def loose_from(log_text):
+    """Time in s from which the run went on at its looser tolerance, None if it kept one."""
+    found = LOOSE_FROM.findall(log_text)
+    if len(found) > 1:
+        raise SimulationError("mod_dc: the run loosened its tolerance more than once")
+    return float(found[0]) if found else None
+
+
+def decision_inputs(table, rises, falls, start, stop):
+    """|x2| in V before every decision between start and stop.
+
+    Path A's comparator decides at the rising edges and path B's at the
+    falling ones, each on its own second integrator's state.
+    """
+    time_points = column(table, "time")
+    inputs = []
+    for path, edges in (("a", rises), ("b", falls)):
+        kept = edges[(edges > start) & (edges <= stop)]
+        differential = column(table, f"v(xdut.x2{path}p)") - column(table, f"v(xdut.x2{path}n)")
+        inputs.append(np.abs(np.interp(kept - SAMPLE_BEFORE_EDGE, time_points, differential)))
+    return np.concatenate(inputs)
 
 
 def edge_states(table):
@@ -184,7 +231,7 @@ def transistor_run(args, env, folder):
     """Runs the modulator deck, with the limiter unless it is switched off, and returns its counts."""
     bench = ROOT / args.deck
     text = deck(bench.read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], bench.parent)
-    text = with_tran(with_options(text, args.options), args.window, args.max_step)
+    text = with_tran(with_loose(with_options(text, args.options), args.loose), args.window, args.max_step)
     preload = None
     if args.step > 0:
         if not LIMITER.is_file():
@@ -195,8 +242,9 @@ def transistor_run(args, env, folder):
     spent = cpu_seconds()
     limiter = f"the Newton limiter at {args.step:g} V" if preload else "stock ngspice"
     cap = f", step cap {args.max_step:g} ns" if args.max_step else ""
-    log(f"mod_dc: {args.deck} with {limiter}, options '{args.options or 'of the deck'}'{cap}")
-    decks.run(text, "mod_dc", folder, minutes=args.minutes, progress=r"^mod_dc at", environment=preload)
+    loose = args.loose if args.loose is not None else "of the deck"
+    log(f"mod_dc: {args.deck} with {limiter}, options '{args.options or 'of the deck'}', then '{loose}'{cap}")
+    decks.run(text, "mod_dc", folder, minutes=args.minutes, progress=r"^mod_dc( at|: from here on)", environment=preload)
     minutes = (time.monotonic() - started) / 60
     log(f"mod_dc: transistor run took {minutes * 60:.0f} s")
 
@@ -213,6 +261,8 @@ def main(argv=None):
     parser.add_argument("--clocks", type=int, default=mod_dc_post.LAST_CLOCK)
     parser.add_argument("--options", default=os.environ.get("MOD_DC_OPTIONS", ""),
                         help="name=value settings for the deck's .option line")
+    parser.add_argument("--loose", default=os.environ.get("MOD_DC_LOOSE") or None,
+                        help="name=value settings that the run loosens to after the power window, or none")
     parser.add_argument("--step", type=float, default=float(os.environ.get("MOD_DC_STEP") or 1.0),
                         help="largest change of a device voltage between Newton iterates, in V; 0 runs stock ngspice")
     parser.add_argument("--max-step", type=float, default=float(os.environ.get("MOD_DC_MAX_STEP") or 0) or None,
@@ -246,6 +296,10 @@ def main(argv=None):
     first = mod_dc_post.FIRST_CLOCK
     try:
         _, _, rises, falls = mod_dc_post.path_bits(table)
+        switched = loose_from((folder / "mod_dc.log").read_text())
+        window_end = rises[first - 1 + mod_dc_post.POWER_CLOCKS]
+        if switched is not None and switched < window_end:
+            raise MeasureError(f"the run loosened at {1e6 * switched:.2f} us, inside the power window")
         transistor = transistor_x1(table, rises, args.clocks)[first - 1 :]
         start = transistor_start(table, rises, falls, first - 1)
 
@@ -256,6 +310,16 @@ def main(argv=None):
         print(f"mod_dc: {failure}", file=sys.stderr)
         return 1
 
+    # decisions on a small input are those that the looser tolerance could have turned
+    if switched is None:
+        print("loose_decisions = 0")
+    else:
+        inputs = decision_inputs(table, rises, falls, switched, rises[args.clocks])
+        print(f"loose_from_us = {1e6 * switched:.2f}")
+        print(f"loose_decisions = {len(inputs)}")
+        if len(inputs):
+            print(f"closest_loose_decision_mv = {1e3 * inputs.min():.4f}")
+            print(f"near_loose_decisions = {int(np.sum(inputs < 1e-3 * NEAR_DECISION_MV))}")
     print(f"parameter_seconds = {figures['parameter_seconds']:.1f}")
     print(f"model_x1_rms_v = {rms(model):.5f}")
     print(f"transistor_x1_rms_v = {rms(transistor):.5f}")

@@ -7,8 +7,14 @@ from model.loop import State
 
 DECK = """mod_dc: title
 .option method=gear reltol=1e-4 trtol=20 klu
+.tran 2n 41.05u
 .control
-tran 2n 41.05u
+run
+  if pause = 7
+    option reltol=1e-3 chgtol=1e-13
+    echo mod_dc: from here on reltol=1e-3 chgtol=1e-13 at $&next s
+  end
+resume
 .endc
 """
 
@@ -32,12 +38,36 @@ def test_options_need_one_option_line():
 
 
 def test_stop_and_step_cap_change_the_transient():
-    assert "\ntran 2n 5.05u\n" in mod_dc.with_tran(DECK, 5.05)
-    assert "\ntran 2n 41.05u 0 10n\n" in mod_dc.with_tran(DECK, max_step_ns=10)
-    assert "\ntran 2n 5.05u 0 10n\n" in mod_dc.with_tran(DECK, 5.05, 10)
+    assert "\n.tran 2n 5.05u\n" in mod_dc.with_tran(DECK, 5.05)
+    assert "\n.tran 2n 41.05u 0 10n\n" in mod_dc.with_tran(DECK, max_step_ns=10)
+    assert "\n.tran 2n 5.05u 0 10n\n" in mod_dc.with_tran(DECK, 5.05, 10)
     assert mod_dc.with_tran(DECK) == DECK
     with pytest.raises(SimulationError):
-        mod_dc.with_tran(DECK.replace("tran", "op"), 5.05)
+        mod_dc.with_tran(DECK.replace(".tran", ".op"), 5.05)
+
+
+def test_loose_settings_replace_the_control_option():
+    text = mod_dc.with_loose(DECK, "reltol=2e-3")
+    assert "\n    option reltol=2e-3\n    echo mod_dc: from here on reltol=2e-3 at $&next s\n" in text
+    assert mod_dc.with_loose(DECK, None) == DECK
+
+
+def test_no_loose_settings_keep_one_tolerance():
+    text = mod_dc.with_loose(DECK, "none")
+    assert "\n    option " not in text
+    assert "one tolerance to the end" in text
+    assert ".option method=gear reltol=1e-4 trtol=20 klu" in text
+
+
+@pytest.mark.parametrize("options", ["reltol", "reltol=1e-3 chgtol"])
+def test_loose_setting_without_a_value_fails(options):
+    with pytest.raises(SimulationError):
+        mod_dc.with_loose(DECK, options)
+
+
+def test_loose_settings_need_one_control_option():
+    with pytest.raises(SimulationError):
+        mod_dc.with_loose(DECK.replace("    option", "    option gmin=1e-15\n    option"), "reltol=1e-3")
 
 
 SUMMARY = "newton_limit: 4 osdi models, 123456 evaluations, 789 limited, 2222 newton iterates, step 1 V\n"
@@ -104,6 +134,25 @@ def test_model_starts_from_the_states_of_its_first_clock():
     assert (b.x1, b.x2) == pytest.approx((-0.08, -0.3))
     with pytest.raises(MeasureError):
         mod_dc.transistor_start(table, rises, falls, 12)
+
+
+def test_loose_start_from_the_log():
+    log = "mod_dc at 7 of 41 us\nmod_dc: from here on reltol=1e-3 chgtol=1e-13 at 7.05e-06 s\nmod_dc at 8 of 41 us\n"
+    assert mod_dc.loose_from(log) == pytest.approx(7.05e-6)
+    assert mod_dc.loose_from("mod_dc at 7 of 41 us\n") is None
+    with pytest.raises(SimulationError):
+        mod_dc.loose_from(log + log)
+
+
+def test_decision_inputs_follow_each_path_after_the_switch():
+    table = stepped_run()
+    rises = 1e-6 + 0.5e-9 + 200e-9 * np.arange(12)
+    falls = rises + 100e-9
+    # path a decides on x2a (0.1 V) at rises, path b on x2b (-0.3 V) at falls
+    inputs = mod_dc.decision_inputs(table, rises, falls, rises[4] + 50e-9, rises[10])
+    assert len(inputs) == 6 + 6
+    assert sorted(inputs) == pytest.approx([0.1] * 6 + [0.3] * 6)
+    assert len(mod_dc.decision_inputs(table, rises, falls, rises[11], rises[11])) == 0
 
 
 def states(bits_from=None, shift=0.0, count=40):

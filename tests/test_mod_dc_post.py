@@ -88,6 +88,32 @@ def test_power_over_the_kept_clocks():
     assert mod_dc_post.mean_power_mw(table, rises) == pytest.approx(3.2, rel=1e-6)
 
 
+def test_power_only_over_the_first_ten_kept_clocks():
+    # energy drawn after clock 30 is at the loose tolerance and must not count
+    table = synthetic(pattern(7), pattern(7), power=3.2e-3)
+    time = mod_dc_post.column(table, "time")
+    energy = mod_dc_post.column(table, "energy")
+    _, _, rises, _ = mod_dc_post.path_bits(table)
+    energy[time > rises[30] + 2e-9] += 1e-9
+    assert mod_dc_post.mean_power_mw(table, rises) == pytest.approx(3.2, rel=1e-6)
+
+
+def test_steady_power_has_no_drift():
+    table = synthetic(pattern(7), pattern(7), power=3.2e-3)
+    _, _, rises, _ = mod_dc_post.path_bits(table)
+    assert mod_dc_post.power_drift_pct(table, rises) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_settling_supply_current_shows_as_drift():
+    # 3% low at 5 us, settling with 2 us
+    table = synthetic(pattern(7), pattern(7), power=3.2e-3)
+    time = mod_dc_post.column(table, "time")
+    shortfall = np.where(time > 5e-6, 0.03 * 3.2e-3 * 2e-6 * np.exp(-(time - 5e-6) / 2e-6), 0.03 * 3.2e-3 * 2e-6)
+    table["energy"] = table["energy"] + shortfall
+    _, _, rises, _ = mod_dc_post.path_bits(table)
+    assert mod_dc_post.power_drift_pct(table, rises) > 0.5
+
+
 def test_startup_from_common_mode_and_bias():
     table = synthetic(pattern(7), pattern(7), settle=2.45e-6, bias_settle=1.2e-6)
     _, _, rises, falls = mod_dc_post.path_bits(table)
