@@ -64,8 +64,10 @@ set wr_vecnames
 * The pauses fall 50 ns after a rising edge, where the phase has settled. From the
 * seventh pause on, after the power window of clocks 21 to 30, the run goes on at a
 * looser tolerance, which reads the supply current a few percent off but keeps
-* the decisions and states (doc/notes/mod-dc-two-tolerances.md). A resume after
-* the end would start the transient again, so the loop resumes only while paused
+* the decisions and states, unless the command keeps one tolerance (--loose none),
+* as signoff/beltim.toml does since the looser part lost its time step at ff_cold
+* (doc/notes/mod-dc-two-tolerances.md). A resume after the end would start the
+* transient again, so the loop resumes only while paused
 let step = 1u
 let next = 1.05u
 let pause = 1
