@@ -15,7 +15,13 @@ the model and the modulator's run time, and V1 to V5 from a review of the
 Newton limiter and the merged extraction by one reviewer who had no part in
 the plan and read the specification, the plan as changed by Z1 to Z9, the
 locked limits, the tool notes and the project. Z1, Z2, Z9 and V1 to V5 are
-built; Z3 to Z8 are not yet, and their rows say so.
+built; Z3 to Z8 are not yet, and their rows say so. T1 to T6 come from a
+review of the modulator run in two tolerances (doc/notes/mod-dc-two-tolerances.md)
+by one reviewer who had only the specification and the plan with that change,
+and who worked cases through the ideal event equations in a small model of
+their own. The change is built as an option of mod_dc, but
+signoff/beltim.toml keeps one tolerance, because the looser part lost its
+time step at ff_cold and moved the states at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -390,3 +396,68 @@ built; Z3 to Z8 are not yet, and their rows say so.
      - The options study (doc/notes/mod-dc-solver-options.md), which judged
        reltol 2e-4 and 1e-3 and a 10 ns step cap on 5.05 us windows and
        timed one whole merged run at tt (1.07 times the schematic's).
+   * - T1
+     - high
+     - The margin of one flipped bit straddles the limit: at tt the run reads
+       0.556% FS, one bit from 1.111%, so a flip in the loose part can pass
+       a run that fails or fail one that passes.
+     - The loose runs are to be compared with whole runs at reltol 2e-4
+       decision by decision, every differing decision listed with its
+       comparator input, and a figure that moves stated against its limit,
+       not accepted by the margin alone.
+     - Not covered: the whole runs in two tolerances moved the peak states
+       far outside every margin at ss_cold and stopped at ff_cold, so the
+       change was not kept and the decision-by-decision comparison was not
+       made (doc/notes/mod-dc-two-tolerances.md).
+       ``python3 -m model.solver_study`` and its tests in
+       tests/test_mod_dc_command.py are the tool for it.
+   * - T2
+     - high
+     - A decision on a small comparator input after 7.05 us can turn with the
+       tolerance, and CI would not see it.
+     - mod_dc prints near_loose_decisions (decisions after the change with
+       less than 1 mV at the comparator's input) and
+       closest_loose_decision_mv at every corner and sample. They gate
+       nothing, because a decision on a sub-millivolt input is settled by the
+       numerics at any tolerance.
+     - tests/test_mod_dc_command.py (the change's time from the log, each
+       path's inputs at its own edges), and 0 to 2 such decisions in the
+       seven whole runs in two tolerances that ran through. CI keeps one
+       tolerance and prints loose_decisions = 0.
+   * - T3
+     - medium
+     - The validation ran on another netlist than CI, against a reference
+       made before the clock generator and comparator repairs.
+     - signoff/beltim.toml simulates the schematics, as the validation did,
+       and the reference is a fresh whole run at reltol 2e-4 with the
+       limiter (`make study NAME=tight LOOSE=none`).
+     - Not covered: the change was not kept. Any later setting must be
+       judged again with the repaired logic (Z3, Z4), which is not built
+       yet.
+   * - T4
+     - medium
+     - start-up is read over the whole run, so an excursion in the loose
+       part could be read as late start-up.
+     - Kept as it is: an excursion after 7.05 us can only make the figure
+       later, never earlier, so it can fail a good run but never pass a bad
+       one.
+     - startup_us of the two-tolerance runs, the same as at reltol 1e-4 at
+       tt, ss_hot and ss_cold (doc/notes/mod-dc-two-tolerances.md).
+   * - T5
+     - low
+     - A ten-clock power window weights a slowly settling supply current
+       more than the 180-clock mean did.
+     - mod_dc prints power_drift_pct, the change of the mean power from
+       clocks 21 to 25 to clocks 26 to 30.
+     - tests/test_mod_dc_post.py (a supply current 3% low at 5 us settling
+       with 2 us reads more than 0.5%), power_drift_pct of -0.0001 to
+       +0.086% in the seven whole runs, and the window's power within 0.02%
+       of the 180-clock power at reltol 1e-4 at tt, ss_hot and ss_cold. The
+       figure gates nothing, and power_mw is read over clocks 21 to 30 at
+       one tolerance too.
+   * - T6
+     - medium
+     - On two cores the whole CI still runs past 120 minutes.
+     - None yet. mod_dc_run_time stays pending with the processor minutes
+       of the last CI run, which keeps one tolerance.
+     - The run-time table of the README.

@@ -66,7 +66,7 @@ The pictures are made by `make plots` (layout/render.py). The drawn cells are co
 
 The configurations of the drawn cells (signoff/ota.toml, signoff/int1_pair.toml) simulate Magic's extracted netlists. make also writes the same extractions with the parallel fingers of each transistor merged into one device to `build/merged/` after `signoff extract` (tools/merge_fingers.py, doc/notes/merged-fingers.md). Magic lists every finger as a transistor of its own (180 in the OTA and 520 in the pair, against 29 and 218 merged), and each PSP instance costs its evaluation and about seven inner nodes, while every capacitance of the extraction is kept. signoff/beltim.toml still simulates the schematics with estimated wire loads. In the `.ci/run` of commit 6791eac it simulated the OTA and int1_pair as their merged extractions, and every locked row held, but two of the project's own rows that the schematics meet failed there, so the modulator on the extracted cells stays on the pending list (modulator_extracted, results below).
 
-mod_dc runs ngspice with the project's Newton limiter for OSDI devices, `build/tools/newton_limit.so` from tools/newton_limit.c, loaded ahead of ngspice (LD_PRELOAD). In the transient it holds every node voltage of a device within 1 V of the voltage that the device saw at its previous Newton iterate, evaluates it there, and returns OSDI's limited flag, which ngspice counts as not converged, so a converged time point still solves the kit's unchanged equations. The kit's PSP models have no limiting between iterates, and ngspice 45 starts the retry of a rejected step of an OSDI device from the failed iterate, so a transistor that turns on into a node held only by its capacitance can throw it tens of volts in one iterate and stop the run with a NaN (doc/notes/mod-dc-timestep-nan.md). With the limiter, mod_dc runs at reltol 2e-4 instead of 1e-4, which takes 77% of the Newton iterations and which stopped stock ngspice in the supply ramp of a mismatch sample (doc/notes/mod-dc-run-time.md). Looser settings took as little as a quarter of the iterations but moved the supply power by more than the 0.1% that a setting may move it. The limiter was validated against stock ngspice and the options against the earlier ones at every corner and mismatch sample (doc/notes/mod-dc-newton-limiter.md, doc/notes/mod-dc-solver-options.md). The plain-deck benches that signoff runs itself use stock ngspice. signoff/pending lists the limiter as the `tool:` row mod_dc_newton_limiter, so that every CI run prints it.
+mod_dc runs ngspice with the project's Newton limiter for OSDI devices, `build/tools/newton_limit.so` from tools/newton_limit.c, loaded ahead of ngspice (LD_PRELOAD). In the transient it holds every node voltage of a device within 1 V of the voltage that the device saw at its previous Newton iterate, evaluates it there, and returns OSDI's limited flag, which ngspice counts as not converged, so a converged time point still solves the kit's unchanged equations. The kit's PSP models have no limiting between iterates, and ngspice 45 starts the retry of a rejected step of an OSDI device from the failed iterate, so a transistor that turns on into a node held only by its capacitance can throw it tens of volts in one iterate and stop the run with a NaN (doc/notes/mod-dc-timestep-nan.md). With the limiter, mod_dc runs at reltol 2e-4 instead of 1e-4, which takes 77% of the Newton iterations and which stopped stock ngspice in the supply ramp of a mismatch sample (doc/notes/mod-dc-run-time.md). power_mw is the mean VDDA power over clocks 21 to 30, and the DC error, the paths' means, the peak states and the output delays are read over clocks 21 to 200. The deck can also loosen the run to reltol 1e-3 with chgtol 1e-13 at 7.05 us, after the power window, which took about 40% of the iterations, but in whole runs that part stopped with a lost time step at ff_cold and drove the states at ss_cold to 0.86 V, so signoff/beltim.toml keeps one tolerance (`--loose none`, doc/notes/mod-dc-two-tolerances.md). The limiter was validated against stock ngspice and the options against the earlier ones at every corner and mismatch sample (doc/notes/mod-dc-newton-limiter.md, doc/notes/mod-dc-solver-options.md). The plain-deck benches that signoff runs itself use stock ngspice. signoff/pending lists the limiter as the `tool:` row mod_dc_newton_limiter, so that every CI run prints it.
 
 ## Decimator
 
@@ -191,9 +191,9 @@ One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's
 | Newton iterations | 522,171 | 495,292 | 524,561 | 554,118 | 520,785 to 524,913 |
 | limited evaluations | 73,997 | 58,801 | 71,696 | 99,913 | 70,497 to 75,276 |
 
-The spec check of signoff/beltim.toml took 6839 s (114 minutes) in that run, and its processes used about 680 processor minutes up to the faults check (read every 5 s from /proc, so an estimate), of which the eight mod_dc runs took 580. The whole `.ci/run` took 7494 s (124.9 minutes) with the study runs beside it, and exited non-zero on the two failed rows; its faults check took 537 s. No `.ci/run` of the landed commit, whose signoff/beltim.toml simulates the schematics at reltol 2e-4 with the limiter, was run to its end here. The stock runs of the schematics at reltol 1e-4 took 78 to 89 minutes each with eight at once in the `.ci/run` of commit 69ef514, and the windows put reltol 2e-4 at 77% of their Newton iterations (doc/notes/mod-dc-solver-options.md).
+The spec check of signoff/beltim.toml took 6839 s (114 minutes) in that run, and its processes used about 680 processor minutes up to the faults check (read every 5 s from /proc, so an estimate), of which the eight mod_dc runs took 580. The whole `.ci/run` took 7494 s (124.9 minutes) with the study runs beside it, and exited non-zero on the two failed rows; its faults check took 537 s. The CI run of commit 6dc0be4, whose signoff/beltim.toml simulates the schematics at reltol 2e-4 with the limiter and reads the power over clocks 21 to 200, passed in 5866 s (97.8 minutes); its processor minutes are not on record. The present deck reads the power over clocks 21 to 30 and runs the same transient, and its `.ci/run` (commit 4190e97, on a clean clone with nothing else running) had not ended when this was written: after 38 minutes its processes had used about 270 processor minutes, pytest had passed 307 cases, and signoff/ota.toml and signoff/int1_pair.toml had ended SIGNOFF PASS, while the eight mod_dc runs stood at 14 to 16 of their 41 us.
 
-The plan's budget is 20 processor minutes for one run on the merged cells, at most 240 processor minutes for the whole `.ci/run` (goal 160) so that two cores finish it within 120 minutes, and at most 90 minutes on eight cores. A run at reltol 2e-4 on the merged cells took 67 to 76 processor minutes with eight at once, so the budget is missed and mod_dc_run_time stays on the pending list. reltol 1e-3 with chgtol 1e-13 took a quarter of the Newton iterations of the deck's own options and would meet it (about 48 minutes a run with eighteen runs on the eight cores, schematic), but it reads the supply power 0.4 to 2.9% higher than reltol 1e-4 at every corner, where a setting may move it by 0.1% (doc/notes/mod-dc-solver-options.md). The merged netlists ran 1.07 times as long as the schematics in that comparison, where Magic's own netlist had run 1.69 times as long (design review, Z2).
+The plan's budget is 20 processor minutes for one run on the merged cells alone on a core, at most 240 processor minutes for the whole `.ci/run` (goal 160) so that two cores finish it within 120 minutes, and at most 90 minutes on eight cores. None of the three is met, and mod_dc_run_time stays on the pending list. The deck in two tolerances (reltol 1e-3 with chgtol 1e-13 after clock 30, `--loose`) took 25.7 to 28.1 processor minutes a run on the schematics with sixteen to twenty processes on the eight cores, about 40% of the Newton iterations of one tolerance, but it lost its time step at ff_cold and drove the states at ss_cold to 0.86 V, so it is not used (doc/notes/mod-dc-two-tolerances.md). Settings loosened over the whole run read the supply power 0.4 to 2.9% high (doc/notes/mod-dc-solver-options.md).
 
 ## Running it
 
@@ -213,7 +213,8 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
 | `tools/newton_watch.sh DECK` | ngspice on a deck that signoff wrote (its `run.sp` under `build/signoff/`), counting the Newton iterates that leave the supply range and naming the device of a NaN (doc/notes/mod-dc-timestep-nan.md) |
 | `tools/newton_limit.sh DECK` | ngspice on such a deck with the Newton limiter; `NEWTON_LIMIT_VOLTS` sets its step (1 V, and 0 wraps the models but limits nothing) |
-| `make study NAME=limited OPTIONS="reltol=1e-3"` | the first 5.05 us of mod_dc at every corner and mismatch sample with other solver settings (`STEP=0` for stock ngspice, `MAX_STEP` in ns, `STUDY_BENCH=whole` for whole runs), into `build/study/NAME`, outside CI |
+| `make study NAME=limited OPTIONS="reltol=1e-3"` | the first 5.05 us of mod_dc at every corner and mismatch sample with other solver settings (`STEP=0` for stock ngspice, `MAX_STEP` in ns, `LOOSE` for the settings after clock 30 or `none` for one tolerance, `STUDY_BENCH=whole` for whole runs), into `build/study/NAME`, outside CI |
+| `make extracted-run CORNER=tt` | mod_dc at one corner on the merged extractions of the OTA and int1_pair (`benches/beltim_merged.toml`), into `build/extracted-run/CORNER`, outside CI |
 | `python3 -m model.solver_study build/study/A build/study/B` | compares two such cases: the first differing decision, the states before it, the Newton iterations and limited evaluations, and with `--bench whole --figures` the figures over clocks 21 to 200 against their margins |
 | `python3 -m model.k_study --offsets 2 3 3.33 4 5 > doc/k_study.md` | the behavioural model's k study (about 2 minutes on one core), which writes `doc/k_study.md` |
 | `make sim BENCH=model CORNER=ss_hot` | the model's parameter decks and loop at one corner (under 2 minutes on one core) |

@@ -128,7 +128,7 @@ From the .ci/run of commit 69ef514 on a clean clone, 2026-12-21.
 
 <!-- end of characteristics -->
 
-Every locked row is met. The model takes the 3-sigma offsets of its match analysis (1.81 to 1.86 mV for ota, 1.62 to 1.70 mV for ota2) and 3-sigma path mismatch of the 62.5 fF unit. The rows of ota in signoff/ota.toml are the worst of four configurations, of which the two of int1 run the extracted OTA and the two of int2 the schematic of ota2, which is not drawn. The whole modulator's rows in this table come from the schematics, with the wire estimates, at reltol 1e-4 on stock ngspice. mod_dc now runs at reltol 2e-4 on ngspice with the project's Newton limiter for OSDI devices (README, Simulation), with which the whole runs at the four corners gave these figures again at reltol 1e-4 (doc/notes/mod-dc-newton-limiter.md). model_agreement is judged at tt without mismatch, where the model and the transistors both run without offsets. In the four mismatch samples of the same run the model, which keeps zero offsets there, reads 4.65% to 15.67% from the transistors; it now starts from the transistors' states at clock 20.
+Every locked row is met. The model takes the 3-sigma offsets of its match analysis (1.81 to 1.86 mV for ota, 1.62 to 1.70 mV for ota2) and 3-sigma path mismatch of the 62.5 fF unit. The rows of ota in signoff/ota.toml are the worst of four configurations, of which the two of int1 run the extracted OTA and the two of int2 the schematic of ota2, which is not drawn. The whole modulator's rows in this table come from the schematics, with the wire estimates, at reltol 1e-4 on stock ngspice, with the power read over clocks 21 to 200. mod_dc now runs at reltol 2e-4 on ngspice with the project's Newton limiter for OSDI devices (README, Simulation), with which the whole runs at the four corners gave these figures again at reltol 1e-4 (doc/notes/mod-dc-newton-limiter.md), and reads the power over clocks 21 to 30, which at tt, ss_hot and ss_cold read within 0.02% of the 180-clock figures here (doc/notes/mod-dc-two-tolerances.md). model_agreement is judged at tt without mismatch, where the model and the transistors both run without offsets. In the four mismatch samples of the same run the model, which keeps zero offsets there, reads 4.65% to 15.67% from the transistors; it now starts from the transistors' states at clock 20.
 
 ## Curves
 
