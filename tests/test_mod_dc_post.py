@@ -82,25 +82,27 @@ def test_dropped_clocks_are_not_counted():
     assert mod_dc_post.dc_error_pct(a, b)[0] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_power_over_the_kept_clocks():
-    table = synthetic(pattern(7), pattern(7), power=3.2e-3)
+def steady_power(watts=3.2e-3):
+    table = synthetic(pattern(7), pattern(7), power=watts)
     _, _, rises, _ = mod_dc_post.path_bits(table)
+    return table, rises
+
+
+def test_power_over_the_kept_clocks():
+    table, rises = steady_power()
     assert mod_dc_post.mean_power_mw(table, rises) == pytest.approx(3.2, rel=1e-6)
 
 
 def test_power_only_over_the_first_ten_kept_clocks():
-    # energy drawn after clock 30 is at the loose tolerance and must not count
-    table = synthetic(pattern(7), pattern(7), power=3.2e-3)
+    # energy drawn after clock 30 may come from a looser tolerance and must not count
+    table, rises = steady_power()
     time = mod_dc_post.column(table, "time")
-    energy = mod_dc_post.column(table, "energy")
-    _, _, rises, _ = mod_dc_post.path_bits(table)
-    energy[time > rises[30] + 2e-9] += 1e-9
+    table["energy"][time > rises[30] + 2e-9] += 1e-9
     assert mod_dc_post.mean_power_mw(table, rises) == pytest.approx(3.2, rel=1e-6)
 
 
 def test_steady_power_has_no_drift():
-    table = synthetic(pattern(7), pattern(7), power=3.2e-3)
-    _, _, rises, _ = mod_dc_post.path_bits(table)
+    table, rises = steady_power()
     assert mod_dc_post.power_drift_pct(table, rises) == pytest.approx(0.0, abs=1e-6)
 
 
