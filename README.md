@@ -191,7 +191,16 @@ One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's
 | Newton iterations | 522,171 | 495,292 | 524,561 | 554,118 | 520,785 to 524,913 |
 | limited evaluations | 73,997 | 58,801 | 71,696 | 99,913 | 70,497 to 75,276 |
 
-The spec check of signoff/beltim.toml took 6839 s (114 minutes) in that run, and its processes used about 680 processor minutes up to the faults check (read every 5 s from /proc, so an estimate), of which the eight mod_dc runs took 580. The whole `.ci/run` took 7494 s (124.9 minutes) with the study runs beside it, and exited non-zero on the two failed rows; its faults check took 537 s. The CI run of commit 6dc0be4, whose signoff/beltim.toml simulates the schematics at reltol 2e-4 with the limiter and reads the power over clocks 21 to 200, passed in 5866 s (97.8 minutes); its processor minutes are not on record. The present deck reads the power over clocks 21 to 30 and runs the same transient, and its `.ci/run` (commit 4190e97, on a clean clone with nothing else running) had not ended when this was written: after 38 minutes its processes had used about 270 processor minutes, pytest had passed 307 cases, and signoff/ota.toml and signoff/int1_pair.toml had ended SIGNOFF PASS, while the eight mod_dc runs stood at 14 to 16 of their 41 us.
+The spec check of signoff/beltim.toml took 6839 s (114 minutes) in that run, and its processes used about 680 processor minutes up to the faults check (read every 5 s from /proc, so an estimate), of which the eight mod_dc runs took 580. The whole `.ci/run` took 7494 s (124.9 minutes) with the study runs beside it, and exited non-zero on the two failed rows; its faults check took 537 s. The CI run of commit 6dc0be4, whose signoff/beltim.toml simulates the schematics at reltol 2e-4 with the limiter and reads the power over clocks 21 to 200, passed in 5866 s (97.8 minutes); its processor minutes are not on record. The present deck reads the power over clocks 21 to 30 and runs the same transient. In its `.ci/run` (commit 4190e97, on a clean clone with nothing else running on the eight cores, schematic, one tolerance) the eight mod_dc runs went at once beside the other benches, with these times:
+
+| run | tt | ss_hot | ss_cold | ff_cold | tt samples 1 to 4 |
+| --- | --- | --- | --- | --- | --- |
+| wall minutes | 76.5 | 73.1 | 78.6 | 80.9 | 75.2, 74.3, 72.5, 74.2 |
+| processor minutes | 68.0 | 64.8 | 69.9 | 72.4 | 69.6, 69.0, 67.8, 69.5 |
+| Newton iterations | 499,010 | 477,836 | 504,245 | 532,463 | 495,589, 495,555, 492,790, 497,403 |
+| limited evaluations | 70,148 | 48,004 | 58,181 | 101,185 | 70,106, 67,847, 66,271, 72,278 |
+
+pytest passed 307 cases and signoff/ota.toml and signoff/int1_pair.toml ended SIGNOFF PASS in that run, and its processes had used about 450 processor minutes 62 minutes in. The run had not ended, and signoff/beltim.toml had given no verdict, when this was written, so its total time and processor minutes are not given here.
 
 The plan's budget is 20 processor minutes for one run on the merged cells alone on a core, at most 240 processor minutes for the whole `.ci/run` (goal 160) so that two cores finish it within 120 minutes, and at most 90 minutes on eight cores. None of the three is met, and mod_dc_run_time stays on the pending list. The deck in two tolerances (reltol 1e-3 with chgtol 1e-13 after clock 30, `--loose`) took 25.7 to 28.1 processor minutes a run on the schematics with sixteen to twenty processes on the eight cores, about 40% of the Newton iterations of one tolerance, but it lost its time step at ff_cold and drove the states at ss_cold to 0.86 V, so it is not used (doc/notes/mod-dc-two-tolerances.md). Settings loosened over the whole run read the supply power 0.4 to 2.9% high (doc/notes/mod-dc-solver-options.md).
 

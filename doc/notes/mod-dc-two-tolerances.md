@@ -24,7 +24,7 @@ In the four mismatch samples the two tolerances read 0% FS, 3.9494 to 4.0581 mW,
 
 The ten-clock power window at the first tolerance reads within 0.02% of the 180-clock power at reltol 1e-4 at the three corners, and power_drift_pct, the change from clocks 21 to 25 to clocks 26 to 30, read -0.0001 to +0.086% in the seven runs. Start-up was the same at every corner, as the ramp runs at the first tolerance.
 
-The bit streams and the peak states differ, and with them the model's agreement. The states of the looser part were not compared with a run at one tolerance, because the study runs at reltol 2e-4 that were to give them were stopped at 23 us to free the cores. What the states show is enough to reject the setting for whole runs. After 7.05 us the differential states sampled 1 ns before every clock edge stayed below 0.69 V (x1) and 0.58 V (x2) in every run but ss_cold, where from about 35 us on they rose to 0.85 and 0.86 V, and that run's peak states read 1.011 and 0.863 V against 0.824 and 0.489 V at reltol 1e-4. ff_cold lost its time step at 36.6 us. The looser part therefore drives the loop somewhere that the circuit does not go at the tight setting, and no figure of such a run is kept. The model's agreement, which the windows of mod-dc-solver-options.md could not judge, read 17.3% at ss_cold and 12.1% in sample 4, where the limited runs at reltol 1e-4 read 1.4 to 2.4% at the four corners.
+The bit streams and the peak states differ, and with them the model's agreement. The `.ci/run` of commit 4190e97 then ran the same deck at one tolerance (reltol 2e-4) at every corner and sample, and `model.solver_study`'s comparison of the states before every clock edge against it gives, for the three corners: at tt the first differing decision 53 clocks after the ramp, with the states up to 2.43 mV apart before it and 2.78 mV at the comparator's input there; at ss_hot 45 clocks after the ramp, 1.65 mV apart, 1.46 mV at the input; at ss_cold 33 clocks after the ramp, only 0.15 mV apart, but on an input of 61 mV, which no difference of the numerics of that size can turn. In the same runs at one tolerance the power over clocks 21 to 30 read within 0.003% of the power over clocks 21 to 200 at the three corners, and the runs took 64.8 to 72.4 processor minutes and 477,836 to 532,463 Newton iterations with eight at once. What the states show is enough to reject the setting for whole runs. After 7.05 us the differential states sampled 1 ns before every clock edge stayed below 0.69 V (x1) and 0.58 V (x2) in every run but ss_cold, where from about 35 us on they rose to 0.85 and 0.86 V, and that run's peak states read 1.011 and 0.863 V against 0.824 and 0.489 V at reltol 1e-4. ff_cold lost its time step at 36.6 us. The looser part therefore drives the loop somewhere that the circuit does not go at the tight setting, and no figure of such a run is kept. The model's agreement, which the windows of mod-dc-solver-options.md could not judge, read 17.3% at ss_cold and 12.1% in sample 4, where the limited runs at reltol 1e-4 read 1.4 to 2.4% at the four corners.
 
 ## Decisions on small inputs
 
