@@ -407,8 +407,10 @@ time step at ff_cold and moved the states at ss_cold.
        not accepted by the margin alone.
      - Not covered: the whole runs in two tolerances moved the peak states
        far outside every margin at ss_cold and stopped at ff_cold, so the
-       change was not kept and the decision-by-decision comparison was not
-       made (doc/notes/mod-dc-two-tolerances.md).
+       change was not kept. The comparison against the CI run at one
+       tolerance found the first differing decision 33 to 53 clocks after
+       the ramp at tt, ss_hot and ss_cold, at ss_cold on a 61 mV input
+       (doc/notes/mod-dc-two-tolerances.md).
        ``python3 -m model.solver_study`` and its tests in
        tests/test_mod_dc_command.py are the tool for it.
    * - T2
