@@ -200,7 +200,7 @@ The spec check of signoff/beltim.toml took 6839 s (114 minutes) in that run, and
 | Newton iterations | 499,010 | 477,836 | 504,245 | 532,463 | 495,589, 495,555, 492,790, 497,403 |
 | limited evaluations | 70,148 | 48,004 | 58,181 | 101,185 | 70,106, 67,847, 66,271, 72,278 |
 
-pytest passed 307 cases and signoff/ota.toml and signoff/int1_pair.toml ended SIGNOFF PASS in that run, and its processes had used about 450 processor minutes 62 minutes in. The run had not ended, and signoff/beltim.toml had given no verdict, when this was written, so its total time and processor minutes are not given here.
+pytest passed 307 cases, and signoff/ota.toml, signoff/int1_pair.toml and signoff/beltim.toml ended SIGNOFF PASS, the spec check of signoff/beltim.toml after 5398 s. The whole `.ci/run` took 99.8 minutes and 676 processor minutes (the shell's user time), of which the eight mod_dc runs took 551.
 
 The plan's budget is 20 processor minutes for one run on the merged cells alone on a core, at most 240 processor minutes for the whole `.ci/run` (goal 160) so that two cores finish it within 120 minutes, and at most 90 minutes on eight cores. None of the three is met, and mod_dc_run_time stays on the pending list. The deck in two tolerances (reltol 1e-3 with chgtol 1e-13 after clock 30, `--loose`) took 25.7 to 28.1 processor minutes a run on the schematics with sixteen to twenty processes on the eight cores, about 40% of the Newton iterations of one tolerance, but it lost its time step at ff_cold and drove the states at ss_cold to 0.86 V, so it is not used (doc/notes/mod-dc-two-tolerances.md). Settings loosened over the whole run read the supply power 0.4 to 2.9% high (doc/notes/mod-dc-solver-options.md).
 
