@@ -110,11 +110,12 @@ crossed:
 
 # solver settings of mod_dc outside CI, each case into build/study/NAME at every corner
 # and sample: make study NAME=stock STEP=0, make study NAME=loose OPTIONS="reltol=1e-3",
-# make study NAME=one LOOSE=none (one tolerance to the end);
+# make study NAME=one LOOSE=none (one tolerance to the end), make study NAME=skip BYPASS=1e-4;
 # python3 -m model.solver_study build/study/A build/study/B compares two of them
 STUDY_BENCH ?= window
 study: tools
 	MOD_DC_STEP="$(STEP)" MOD_DC_OPTIONS="$(OPTIONS)" MOD_DC_LOOSE="$(LOOSE)" MOD_DC_MAX_STEP="$(MAX_STEP)" \
+	  MOD_DC_BYPASS="$(BYPASS)" \
 	  signoff sim benches/mod_dc_study.toml $(STUDY_BENCH) -j $$(nproc) --out build/study/$(NAME)
 
 # mod_dc on the merged extractions of the drawn cells, outside CI, one corner at a time

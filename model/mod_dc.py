@@ -26,6 +26,7 @@ LIMITER = ROOT / "build" / "tools" / "newton_limit.so"
 LIMITER_MODELS = 4
 LIMITER_SUMMARY = re.compile(
     r"newton_limit: (\d+) osdi models, (\d+) evaluations, (\d+) limited, (\d+) newton iterates, step (\S+) V")
+BYPASS_SUMMARY = re.compile(r"newton_limit: (\d+) evaluations bypassed within (\S+) V")
 TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 LOOSE = re.compile(r"^(\s*)option\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 LOOSE_ECHO = re.compile(r"^(\s*)echo mod_dc: from here on .*$", re.MULTILINE)
@@ -126,6 +127,17 @@ def limiter_counts(messages, step):
     if float(volts) != step:
         raise SimulationError(f"mod_dc: the limiter ran with a {volts} V step, not {step} V")
     return int(evaluations), int(limited)
+
+
+def bypass_count(messages, bypass):
+    """Evaluations that the limiter's bypass skipped, from its closing line."""
+    found = BYPASS_SUMMARY.findall(messages)
+    if len(found) != 1:
+        raise SimulationError("mod_dc: ngspice ran without the limiter's bypass line")
+    count, volts = found[0]
+    if float(volts) != bypass:
+        raise SimulationError(f"mod_dc: the limiter bypassed within {volts} V, not {bypass:g} V")
+    return int(count)
 
 
 def iterations(log_text):
@@ -233,14 +245,19 @@ def transistor_run(args, env, folder):
     text = deck(bench.read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], bench.parent)
     text = with_tran(with_loose(with_options(text, args.options), args.loose), args.window, args.max_step)
     preload = None
+    if args.bypass < 0 or (args.bypass > 0 and args.step <= 0):
+        raise SimulationError(f"mod_dc: a bypass of {args.bypass:g} V needs the limiter (a step above 0 V)")
     if args.step > 0:
         if not LIMITER.is_file():
             raise SimulationError(f"mod_dc: {LIMITER.relative_to(ROOT)} is not built (make tools)")
-        preload = {"LD_PRELOAD": str(LIMITER), "NEWTON_LIMIT_VOLTS": f"{args.step:g}"}
+        preload = {"LD_PRELOAD": str(LIMITER), "NEWTON_LIMIT_VOLTS": f"{args.step:g}",
+                   "NEWTON_BYPASS_VOLTS": f"{args.bypass:g}"}
 
     started = time.monotonic()
     spent = cpu_seconds()
     limiter = f"the Newton limiter at {args.step:g} V" if preload else "stock ngspice"
+    if preload and args.bypass > 0:
+        limiter += f", bypass within {args.bypass:g} V"
     cap = f", step cap {args.max_step:g} ns" if args.max_step else ""
     loose = args.loose if args.loose is not None else "of the deck"
     log(f"mod_dc: {args.deck} with {limiter}, options '{args.options or 'of the deck'}', then '{loose}'{cap}")
@@ -251,7 +268,9 @@ def transistor_run(args, env, folder):
     counts = {"run_minutes": minutes, "run_cpu_minutes": (cpu_seconds() - spent) / 60,
               "newton_iterations": iterations((folder / "mod_dc.log").read_text())}
     if preload:
-        counts["evaluations"], counts["limited_evaluations"] = limiter_counts((folder / "mod_dc.err").read_text(), args.step)
+        messages = (folder / "mod_dc.err").read_text()
+        counts["evaluations"], counts["limited_evaluations"] = limiter_counts(messages, args.step)
+        counts["bypassed_evaluations"] = bypass_count(messages, args.bypass)
     return counts
 
 
@@ -265,6 +284,9 @@ def main(argv=None):
                         help="name=value settings that the run loosens to after the power window, or none")
     parser.add_argument("--step", type=float, default=float(os.environ.get("MOD_DC_STEP") or 1.0),
                         help="largest change of a device voltage between Newton iterates, in V; 0 runs stock ngspice")
+    parser.add_argument("--bypass", type=float, default=float(os.environ.get("MOD_DC_BYPASS") or 0),
+                        help="the limiter skips a device's evaluation while its voltages stay within this many V "
+                             "of its last one; 0 evaluates every device at every iterate")
     parser.add_argument("--max-step", type=float, default=float(os.environ.get("MOD_DC_MAX_STEP") or 0) or None,
                         help="cap of the internal time step in ns, in place of the 2 ns print step")
     parser.add_argument("--window", type=float, help="stop the run at this time in us and write only the states")

@@ -83,6 +83,20 @@ def test_a_missing_or_wrong_limiter_fails(messages):
         mod_dc.limiter_counts(messages, 1.0)
 
 
+BYPASS = "newton_limit: 98765 evaluations bypassed within 0.0001 V\n"
+
+
+def test_bypass_count_from_its_closing_line():
+    assert mod_dc.bypass_count(SUMMARY + BYPASS, 1e-4) == 98765
+    assert mod_dc.bypass_count(SUMMARY + BYPASS.replace("98765", "0").replace("0.0001 V", "0 V"), 0) == 0
+
+
+@pytest.mark.parametrize("messages", [SUMMARY, BYPASS + BYPASS, BYPASS.replace("0.0001 V", "0.001 V")])
+def test_a_missing_or_wrong_bypass_fails(messages):
+    with pytest.raises(SimulationError):
+        mod_dc.bypass_count(messages, 1e-4)
+
+
 def test_iterations_from_the_log():
     assert mod_dc.iterations("Total iterations = 483\nTransient iterations = 480\n") == 480
     with pytest.raises(SimulationError):

@@ -15,6 +15,7 @@ OSDI = [f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi" for name in 
 SUMMARY = re.compile(
     r"^newton_limit: (\d+) osdi models, (\d+) evaluations, (\d+) limited, (\d+) newton iterates, step (\S+) V$", re.M
 )
+BYPASSED = re.compile(r"^newton_limit: (\d+) evaluations bypassed within (\S+) V$", re.M)
 
 
 def gcc(*arguments):
@@ -85,19 +86,31 @@ def test_step_that_is_not_a_number_stops_the_run(built):
     assert "NEWTON_LIMIT_VOLTS" in done.stderr
 
 
-def spice(folder, deck, volts=None, limiter=True, osdi=OSDI):
+def test_bypass_that_is_not_a_number_stops_the_run(built):
+    library, driver, fake = built
+    env = {key: value for key, value in os.environ.items() if key != "NEWTON_LIMIT_VOLTS"}
+    done = subprocess.run([str(driver), str(fake)], capture_output=True, text=True, timeout=60,
+                          env={**env, "LD_PRELOAD": str(library), "NEWTON_BYPASS_VOLTS": "0.1mV"})
+    assert done.returncode != 0
+    assert "NEWTON_BYPASS_VOLTS" in done.stderr
+
+
+def spice(folder, deck, volts=None, limiter=True, osdi=OSDI, bypass=None):
     folder.mkdir()
     (folder / "deck.sp").write_text(deck.read_text().replace("PDK_ROOT", PDK_ROOT))
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
-    env = {key: value for key, value in os.environ.items() if key not in ("NEWTON_LIMIT_VOLTS", "LD_PRELOAD")}
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("NEWTON_LIMIT_VOLTS", "NEWTON_BYPASS_VOLTS", "LD_PRELOAD")}
     if volts is not None:
         env["NEWTON_LIMIT_VOLTS"] = volts
+    if bypass is not None:
+        env["NEWTON_BYPASS_VOLTS"] = bypass
     command = [str(SCRIPT), "deck.sp"] if limiter else ["ngspice", "-b", "deck.sp"]
     return subprocess.run(command, cwd=folder, capture_output=True, text=True, env=env, timeout=300)
 
 
-def spice_ok(folder, deck, volts=None, limiter=True):
-    done = spice(folder, deck, volts, limiter)
+def spice_ok(folder, deck, volts=None, limiter=True, bypass=None):
+    done = spice(folder, deck, volts, limiter, bypass=bypass)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return summaries(done.stderr), (folder / "out.txt").read_bytes()
 
@@ -149,6 +162,43 @@ def test_start_up_file_without_one_thread_fails(tmp_path):
     done = subprocess.run([str(SCRIPT), str(tmp_path / "deck.sp")], capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "num_threads" in done.stderr
+
+
+def bypass_run(folder, deck, bypass):
+    done = spice(folder, deck, bypass=bypass)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    [(count, volts)] = BYPASSED.findall(done.stderr)
+    assert float(volts) == float(bypass or 0)
+    return int(count), np.loadtxt(folder / "out.txt")
+
+
+@pytest.mark.parametrize("bypass", ["1e-4", "1e-3"])
+def test_switched_capacitor_keeps_its_charge_with_the_bypass(tmp_path, bypass):
+    # a charge lost at each bypassed step would pull the floating output off the stock one
+    deck = CASES / "newton_limit_switched_cap.sp"
+    spice_ok(tmp_path / "stock", deck, limiter=False)
+    reference = np.loadtxt(tmp_path / "stock" / "out.txt")
+    count, run = bypass_run(tmp_path / "bypass", deck, bypass)
+    assert count > 10000
+    output = np.interp(reference[:, 0], run[:, 0], run[:, 1])
+    assert reference[-1, 1] > 1.15
+    assert np.max(np.abs(output - reference[:, 1])) < 20e-6
+
+
+def test_stack_with_the_bypass_converges_to_the_stock_waveform(tmp_path):
+    deck = CASES / "newton_limit_stack.sp"
+    spice_ok(tmp_path / "stock", deck, limiter=False)
+    reference = np.loadtxt(tmp_path / "stock" / "out.txt")
+    count, run = bypass_run(tmp_path / "bypass", deck, "1e-4")
+    assert count > 0
+    for column in (1, 3, 5):
+        waveform = np.interp(reference[:, 0], run[:, 0], run[:, column])
+        assert np.max(np.abs(waveform - reference[:, column])) < 1e-3
+
+
+def test_no_bypass_evaluates_every_device(tmp_path):
+    count, _ = bypass_run(tmp_path / "off", CASES / "newton_limit_stack.sp", None)
+    assert count == 0
 
 
 def test_missing_deck_fails(tmp_path):

@@ -18,6 +18,7 @@
 #define DESCR_RHS_TRAN 208
 #define NODE_SIZE 48
 #define NODE_IS_FLOW 40
+#define NODE_REACT_RESIDUAL 28
 #define INFO_ABSTIME 32
 #define INFO_PREV_SOLVE 40
 #define INFO_FLAGS 64
@@ -38,6 +39,7 @@ typedef struct {
     uint32_t nodes;
     uint32_t mapping_offset;
     uint8_t *is_flow;
+    uint32_t *react_off;
     eval_fn eval;
     rhs_dc_fn rhs_dc;
     rhs_tran_fn rhs_tran;
@@ -51,6 +53,12 @@ typedef struct {
     double *recorded;
     double *limited;
     double *saved;
+    double *evalled;
+    double *charge;
+    int has_eval;
+    int bypassing;
+    int charge_saved;
+    uint32_t top;
     const double *solve;
     double time;
     uint32_t count;
@@ -62,6 +70,8 @@ static model_t models[MAX_MODELS];
 static int model_count;
 
 static double step = 1.0;
+static double bypass = 0.0;
+static long bypassed;
 static void *first_instance;
 static long evaluations, limited_count, iterates;
 static long pending_count;
@@ -121,6 +131,10 @@ static void map_unknowns(const model_t *model, instance_t *record, const uint32_
 {
     memcpy(record->mapping, mapping, model->nodes * sizeof(uint32_t));
     record->count = 0;
+    record->top = 0;
+    for (uint32_t i = 0; i < model->nodes; i++)
+        if (mapping[i] != UINT32_MAX && mapping[i] > record->top)
+            record->top = mapping[i];
     for (uint32_t i = 0; i < model->nodes; i++) {
         uint32_t unknown = mapping[i];
         if (model->is_flow[i] || unknown == 0 || unknown == UINT32_MAX)
@@ -132,6 +146,7 @@ static void map_unknowns(const model_t *model, instance_t *record, const uint32_
             record->unknowns[record->count++] = unknown;
     }
     record->started = 0;
+    record->has_eval = 0;
 }
 
 /* memory freed by one model can hold another model's instance later, so the record follows the model */
@@ -149,14 +164,16 @@ static instance_t *lookup(const model_t *model, void *inst)
     }
 
     size_t nodes = model->nodes;
-    instance_t *record = calloc(1, sizeof *record + 2 * nodes * sizeof(uint32_t) + 3 * nodes * sizeof(double));
+    instance_t *record = calloc(1, sizeof *record + 2 * nodes * sizeof(uint32_t) + 5 * nodes * sizeof(double));
     if (!record)
         fail("has no memory for an instance record", "newton_limit.so");
     double *values = (double *)(record + 1);
     record->recorded = values;
     record->limited = values + nodes;
     record->saved = values + 2 * nodes;
-    record->mapping = (uint32_t *)(values + 3 * nodes);
+    record->evalled = values + 3 * nodes;
+    record->charge = values + 4 * nodes;
+    record->mapping = (uint32_t *)(values + 5 * nodes);
     record->unknowns = record->mapping + nodes;
     record->inst = inst;
     record->model = model;
@@ -188,6 +205,50 @@ static void drop_pending(instance_t *record)
     }
 }
 
+static void hold_for_load(instance_t *record, double *solve)
+{
+    if (!record->pending) {
+        record->pending = 1;
+        pending_count++;
+    }
+    record->solve = solve;
+}
+
+/* record->limited holds the voltages this iterate evaluates the device at. With a bypass set, a device
+   whose voltages all lie within it of those of its last evaluation is not evaluated again, as SPICE's
+   own models do: its stored currents, charges and derivatives stand, and its load linearizes around the
+   voltages they were made at. The linearization's error is second order in the bypass: for a transistor
+   in weak inversion about (bypass / n Vt)^2 / 2 of its current, 4e-6 at 0.1 mV */
+static uint32_t evaluate(const model_t *model, instance_t *record, void *handle, void *inst, void *model_data,
+                         void *info, double *solve, int clamped)
+{
+    if (bypass > 0 && record->has_eval && !clamped) {
+        int near = 1;
+        for (uint32_t k = 0; k < record->count && near; k++)
+            near = fabs(record->limited[k] - record->evalled[k]) < bypass;
+        if (near) {
+            /* the stored evaluation stands; its load linearizes around the voltages it was made at */
+            memcpy(record->limited, record->evalled, record->count * sizeof(double));
+            hold_for_load(record, solve);
+            bypassed++;
+            record->bypassing = 1;
+            return 0;
+        }
+    }
+    memcpy(record->evalled, record->limited, record->count * sizeof(double));
+    record->has_eval = 1;
+    record->bypassing = 0;
+    record->charge_saved = 0;
+    if (!clamped)
+        return model->eval(handle, inst, model_data, info);
+    swap_in(record, solve);
+    uint32_t result = model->eval(handle, inst, model_data, info);
+    swap_out(record, solve);
+    hold_for_load(record, solve);
+    limited_count++;
+    return result | EVAL_RET_FLAG_LIM;
+}
+
 static uint32_t eval_common(int index, void *handle, void *inst, void *model_data, void *info)
 {
     const model_t *model = &models[index];
@@ -201,8 +262,14 @@ static uint32_t eval_common(int index, void *handle, void *inst, void *model_dat
     uint32_t flags = *(const uint32_t *)((char *)info + INFO_FLAGS);
     int transient = (flags & (ANALYSIS_TRAN | CALC_REACT_RESIDUAL)) == (ANALYSIS_TRAN | CALC_REACT_RESIDUAL);
     if (step <= 0 || !transient) {
+        instance_t *known = find(inst);
+        if (known && known->model == model) {
+            known->has_eval = 0;
+            known->bypassing = 0;
+            known->charge_saved = 0;
+        }
         if (pending_count)
-            drop_pending(find(inst));
+            drop_pending(known);
         return model->eval(handle, inst, model_data, info);
     }
 
@@ -220,7 +287,8 @@ static uint32_t eval_common(int index, void *handle, void *inst, void *model_dat
         record->time = time;
         for (uint32_t k = 0; k < record->count; k++)
             record->recorded[k] = solve[record->unknowns[k]];
-        return model->eval(handle, inst, model_data, info);
+        memcpy(record->limited, record->recorded, record->count * sizeof(double));
+        return evaluate(model, record, handle, inst, model_data, info, solve, 0);
     }
 
     /* a non-finite iterate is held at the recorded voltage */
@@ -235,18 +303,7 @@ static uint32_t eval_common(int index, void *handle, void *inst, void *model_dat
         record->limited[k] = value;
     }
     memcpy(record->recorded, record->limited, record->count * sizeof(double));
-    if (!clamped)
-        return model->eval(handle, inst, model_data, info);
-
-    swap_in(record, solve);
-    uint32_t result = model->eval(handle, inst, model_data, info);
-    swap_out(record, solve);
-
-    record->pending = 1;
-    record->solve = solve;
-    pending_count++;
-    limited_count++;
-    return result | EVAL_RET_FLAG_LIM;
+    return evaluate(model, record, handle, inst, model_data, info, solve, clamped);
 }
 
 /* the load after a limited eval must linearize around the same voltages */
@@ -273,9 +330,97 @@ static void rhs_dc_common(int index, void *inst, void *model_data, double *dst, 
     swap_out(record, solve);
 }
 
+/* a device that moved less than this since its evaluation keeps its charges as they were */
+#define STILL 1e-9
+
+static double *scratch_solve, *scratch_tran, *scratch_dc;
+static size_t scratch_size;
+
+static void grow_scratch(size_t size)
+{
+    if (size <= scratch_size)
+        return;
+    size_t next = scratch_size ? scratch_size : 4096;
+    while (next < size)
+        next *= 2;
+    scratch_solve = realloc(scratch_solve, next * sizeof(double));
+    scratch_tran = realloc(scratch_tran, next * sizeof(double));
+    scratch_dc = realloc(scratch_dc, next * sizeof(double));
+    if (!scratch_solve || !scratch_tran || !scratch_dc)
+        fail("has no memory for its scratch vectors", "newton_limit.so");
+    memset(scratch_solve + scratch_size, 0, (next - scratch_size) * sizeof(double));
+    scratch_size = next;
+}
+
+/* a bypassed device keeps its evaluation at the voltages e; its charges are carried to the present
+   iterate v along its own capacitances, q(e) + C (v - e), so that the charge ngspice stores and
+   integrates is the linearized charge at v and no charge is lost between steps */
+static void rhs_tran_bypassed(const model_t *model, instance_t *record, void *inst, void *model_data, double *dst,
+                              double *solve, double alpha)
+{
+    char *data = inst;
+    if (!record->charge_saved) {
+        for (uint32_t i = 0; i < model->nodes; i++)
+            if (model->react_off[i] != UINT32_MAX)
+                record->charge[i] = *(double *)(data + model->react_off[i]);
+        record->charge_saved = 1;
+    }
+    double largest = 0;
+    for (uint32_t k = 0; k < record->count; k++) {
+        double moved = fabs(solve[record->unknowns[k]] - record->evalled[k]);
+        if (moved > largest)
+            largest = moved;
+    }
+    if (!(largest >= STILL)) {
+        swap_in(record, solve);
+        model->rhs_tran(inst, model_data, dst, solve, alpha);
+        swap_out(record, solve);
+        for (uint32_t i = 0; i < model->nodes; i++)
+            if (model->react_off[i] != UINT32_MAX)
+                *(double *)(data + model->react_off[i]) = record->charge[i];
+        return;
+    }
+    grow_scratch((size_t)record->top + 1);
+    for (uint32_t k = 0; k < record->count; k++)
+        scratch_solve[record->unknowns[k]] = solve[record->unknowns[k]] - record->evalled[k];
+    for (uint32_t i = 0; i < model->nodes; i++)
+        if (record->mapping[i] != UINT32_MAX) {
+            scratch_tran[record->mapping[i]] = 0;
+            scratch_dc[record->mapping[i]] = 0;
+        }
+    /* with the step as the solution, the transient load less the static one is C (v - e) */
+    model->rhs_tran(inst, model_data, scratch_tran, scratch_solve, 1.0);
+    model->rhs_dc(inst, model_data, scratch_dc, scratch_solve);
+    for (uint32_t k = 0; k < record->count; k++)
+        scratch_solve[record->unknowns[k]] = 0;
+
+    swap_in(record, solve);
+    model->rhs_tran(inst, model_data, dst, solve, alpha);
+    swap_out(record, solve);
+
+    for (uint32_t i = 0; i < model->nodes; i++) {
+        if (model->react_off[i] == UINT32_MAX)
+            continue;
+        uint32_t unknown = record->mapping[i];
+        double moved = 0;
+        int first = unknown != 0 && unknown != UINT32_MAX;
+        for (uint32_t j = 0; j < i && first; j++)
+            first = !(model->react_off[j] != UINT32_MAX && record->mapping[j] == unknown);
+        if (first) {
+            moved = scratch_tran[unknown] - scratch_dc[unknown];
+            dst[unknown] += alpha * moved;
+        }
+        *(double *)(data + model->react_off[i]) = record->charge[i] + moved;
+    }
+}
+
 static void rhs_tran_common(int index, void *inst, void *model_data, double *dst, double *solve, double alpha)
 {
     instance_t *record = take_pending(inst, solve);
+    if (record && record->bypassing) {
+        rhs_tran_bypassed(&models[index], record, inst, model_data, dst, solve, alpha);
+        return;
+    }
     if (!record) {
         models[index].rhs_tran(inst, model_data, dst, solve, alpha);
         return;
@@ -324,11 +469,15 @@ static void wrap(char *descr, const char *file)
     model->nodes = *(uint32_t *)(descr + DESCR_NUM_NODES);
     model->mapping_offset = *(uint32_t *)(descr + DESCR_NODE_MAPPING);
     model->is_flow = calloc(model->nodes ? model->nodes : 1, 1);
-    if (!model->is_flow)
+    model->react_off = calloc(model->nodes ? model->nodes : 1, sizeof(uint32_t));
+    if (!model->is_flow || !model->react_off)
         fail("has no memory for its node list", file);
     const char *nodes = *(char **)(descr + DESCR_NODES);
     for (uint32_t i = 0; i < model->nodes; i++)
+    {
         model->is_flow[i] = *(const uint8_t *)(nodes + i * NODE_SIZE + NODE_IS_FLOW);
+        model->react_off[i] = *(const uint32_t *)(nodes + i * NODE_SIZE + NODE_REACT_RESIDUAL);
+    }
 
     model->eval = *(eval_fn *)(descr + DESCR_EVAL);
     model->rhs_dc = *(rhs_dc_fn *)(descr + DESCR_RHS_DC);
@@ -379,6 +528,13 @@ __attribute__((constructor)) static void start(void)
         if (*end || !isfinite(step) || step < 0)
             fail("is not a step in volts (NEWTON_LIMIT_VOLTS)", volts);
     }
+    const char *near = getenv("NEWTON_BYPASS_VOLTS");
+    if (near && *near) {
+        char *end;
+        bypass = strtod(near, &end);
+        if (*end || !isfinite(bypass) || bypass < 0)
+            fail("is not a bypass in volts (NEWTON_BYPASS_VOLTS)", near);
+    }
 }
 
 __attribute__((destructor)) static void finish(void)
@@ -387,4 +543,5 @@ __attribute__((destructor)) static void finish(void)
         return;
     fprintf(stderr, "newton_limit: %d osdi models, %ld evaluations, %ld limited, %ld newton iterates, step %g V\n",
             model_count, evaluations, limited_count, iterates, step);
+    fprintf(stderr, "newton_limit: %ld evaluations bypassed within %g V\n", bypassed, bypass);
 }

@@ -221,7 +221,7 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 | `make decim-bench`, `make decim-reset`, `make decim-flow` | the decimator's bench, reset test and flow, each through `signoff sim` at tt |
 | `make crossed` | each block's short bench at the crossed corners of `benches/crossed_corners.toml`, outside CI |
 | `tools/newton_watch.sh DECK` | ngspice on a deck that signoff wrote (its `run.sp` under `build/signoff/`), counting the Newton iterates that leave the supply range and naming the device of a NaN (doc/notes/mod-dc-timestep-nan.md) |
-| `tools/newton_limit.sh DECK` | ngspice on such a deck with the Newton limiter; `NEWTON_LIMIT_VOLTS` sets its step (1 V, and 0 wraps the models but limits nothing) |
+| `tools/newton_limit.sh DECK` | ngspice on such a deck with the Newton limiter; `NEWTON_LIMIT_VOLTS` sets its step (1 V, and 0 wraps the models but limits nothing), `NEWTON_BYPASS_VOLTS` its bypass (0, none) |
 | `make study NAME=limited OPTIONS="reltol=1e-3"` | the first 5.05 us of mod_dc at every corner and mismatch sample with other solver settings (`STEP=0` for stock ngspice, `MAX_STEP` in ns, `LOOSE` for the settings after clock 30 or `none` for one tolerance, `STUDY_BENCH=whole` for whole runs), into `build/study/NAME`, outside CI |
 | `make extracted-run CORNER=tt` | mod_dc at one corner on the merged extractions of the OTA and int1_pair (`benches/beltim_merged.toml`), into `build/extracted-run/CORNER`, outside CI |
 | `python3 -m model.solver_study build/study/A build/study/B` | compares two such cases: the first differing decision, the states before it, the Newton iterations and limited evaluations, and with `--bench whole --figures` the figures over clocks 21 to 200 against their margins |
