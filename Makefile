@@ -121,7 +121,7 @@ study: tools
 # mod_dc on the merged extractions of the drawn cells, outside CI, one corner at a time
 CORNER ?= tt
 extracted-run: tools merged
-	signoff sim benches/beltim_merged.toml mod_dc --corner $(CORNER) --out build/extracted-run/$(CORNER)
+	signoff sim benches/beltim_merged.toml mod_dc --corner $(CORNER) --samples 0 --out build/extracted-run/$(CORNER)
 
 # the decimator: its RTL against the model's words, its reset test in Icarus, and its
 # flow through OpenROAD at the slow and fast corners, each judged by its rows

@@ -21,7 +21,11 @@ by one reviewer who had only the specification and the plan with that change,
 and who worked cases through the ideal event equations in a small model of
 their own. The change is built as an option of mod_dc, but
 signoff/beltim.toml keeps one tolerance, because the looser part lost its
-time step at ff_cold and moved the states at ss_cold.
+time step at ff_cold and moved the states at ss_cold. B1 to B4 come from a
+review of the device bypass in the Newton limiter (doc/notes/mod-dc-bypass.md)
+by one reviewer who had only the specification and the plan with that change,
+read ngspice's OSDI load, and ran nothing. The bypass is built and mod_dc runs
+with it in signoff/beltim.toml.
 
 .. list-table::
    :header-rows: 1
@@ -272,8 +276,10 @@ time step at ff_cold and moved the states at ss_cold.
      - The options study (doc/notes/mod-dc-solver-options.md) and the run
        times of the last CI run in the README. mod_dc runs at reltol 2e-4
        on the limited ngspice, the loosest setting that kept the supply
-       power within 0.1%. On the merged cells a run took 67 to 76
-       processor minutes, so the budget is missed (mod_dc_run_time).
+       power within 0.1%, with the limiter's device bypass at 0.1 mV
+       (doc/notes/mod-dc-bypass.md), which took a schematic run from 65 to
+       72 processor minutes to 26 to 30 with every decision the same. The
+       budget is still missed (mod_dc_run_time).
    * - Z2
      - high
      - The modulator on the extracted pair ran 1.48 times as long as on the
@@ -463,3 +469,53 @@ time step at ff_cold and moved the states at ss_cold.
      - None yet. mod_dc_run_time stays pending with the processor minutes
        of the last CI run, which keeps one tolerance.
      - The run-time table of the README.
+   * - B1
+     - high
+     - The bypass's own window figures (0.49 of the time) put a run at 32 to
+       35 processor minutes, and eight runs past the 240 minutes of the whole
+       CI before any other bench.
+     - None for the budget, which stays missed. Whole runs and a merged run
+       are timed, and the README states the CI's processor minutes.
+     - The whole runs of doc/notes/mod-dc-bypass.md: 26.1 to 29.6 processor
+       minutes on the schematics with nine processes on eight cores, 40% of
+       the runs without bypass. mod_dc_run_time stays pending.
+   * - B2
+     - medium
+     - With the linearized charge in the state vector but the load still
+       linearized around the evaluation, the term C (v - e) is counted twice
+       and 0.5 alpha C of charge is made at each step.
+     - The limiter adds alpha C (v - e) to the right-hand side beside the
+       load made around e, so the device's equation is the first-order
+       expansion about e, and it keeps q(e) in its own record, never adding
+       to the charge it wrote into the instance before.
+     - tests/test_newton_limit.py (a switched-capacitor low-pass whose output
+       floats between transfers stays within 20 uV of stock ngspice at 0.1
+       and 1 mV of bypass; the first version, which stored q(e), was 0.26
+       and 2.77 mV off). A unit test that the charge implied by the matrix,
+       the right-hand side and the integrator equals the stored charge to
+       rounding was not written.
+   * - B3
+     - medium
+     - Where two charge rows of a device collapse onto one circuit node, the
+       difference of the loads holds their sum, and adding it to each row
+       counts it twice.
+     - The sum goes to the first charge row of each circuit node and the
+       others keep their charge, because only the sum enters the node's
+       equation and the integration is linear.
+     - The switched-capacitor case on the kit's PSP and the whole runs.
+       Whether the kit's PSP collapses charge rows in these cases was not
+       checked, and the unit test on a collapsed instance was not written.
+   * - B4
+     - medium
+     - States within 0.1 mV over 200 clocks is tighter than the node
+       tolerance (0.33 mV at reltol 2e-4), and a margin of one flipped bit
+       could pass a run whose reference fails.
+     - The decisions are compared one by one over all 200 clocks, every
+       differing decision to be listed with its comparator input, and the
+       states judged against the node tolerance over 200 clocks and against
+       0.1 mV over the first 20.
+     - The whole runs of doc/notes/mod-dc-bypass.md: all 400 decisions the
+       same at every corner and sample, the states within 0.078 mV over the
+       first 20 clocks and 0.34 mV over 200, and every figure of the
+       reference meeting its row. The comparison is not repeated
+       automatically after a circuit change.
