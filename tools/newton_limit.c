@@ -519,22 +519,22 @@ void *dlopen(const char *file, int flags)
     return library;
 }
 
+static double volts_from(const char *name, double fallback, const char *message)
+{
+    const char *text = getenv(name);
+    if (!text || !*text)
+        return fallback;
+    char *end;
+    double volts = strtod(text, &end);
+    if (*end || !isfinite(volts) || volts < 0)
+        fail(message, text);
+    return volts;
+}
+
 __attribute__((constructor)) static void start(void)
 {
-    const char *volts = getenv("NEWTON_LIMIT_VOLTS");
-    if (volts && *volts) {
-        char *end;
-        step = strtod(volts, &end);
-        if (*end || !isfinite(step) || step < 0)
-            fail("is not a step in volts (NEWTON_LIMIT_VOLTS)", volts);
-    }
-    const char *near = getenv("NEWTON_BYPASS_VOLTS");
-    if (near && *near) {
-        char *end;
-        bypass = strtod(near, &end);
-        if (*end || !isfinite(bypass) || bypass < 0)
-            fail("is not a bypass in volts (NEWTON_BYPASS_VOLTS)", near);
-    }
+    step = volts_from("NEWTON_LIMIT_VOLTS", step, "is not a step in volts (NEWTON_LIMIT_VOLTS)");
+    bypass = volts_from("NEWTON_BYPASS_VOLTS", bypass, "is not a bypass in volts (NEWTON_BYPASS_VOLTS)");
 }
 
 __attribute__((destructor)) static void finish(void)

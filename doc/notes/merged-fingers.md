@@ -15,4 +15,6 @@ In the CI run the two netlists agreed within 0.31 degrees and 0.01 dB in ota_ac 
 
 ## Two rows failed on the merged cells
 
-With signoff/beltim.toml on the merged netlists (`.ci/run` of commit 6791eac, extracted), branch_signs found path A's resonator packet (int1a_own_x2) at -0.0006 against -0.003, outside the 30% it allows, while path B's was within it, and ota_offset read -2.235 mV at 3 sigma of 30 samples against 2 mV. Both rows pass on the schematics. LVS matches the pair, so the resonator's small packet comes from the extracted wiring around its single 12 fF plate, and the offset may be the 30-sample estimate's scatter (about 13% at one sigma) about the 1.84 mV that the model's match analysis gives on the same OTA. Neither cause was traced, so signoff/beltim.toml simulates the schematics again and modulator_extracted stays pending. A reading of the merged netlist's capacitances (not a simulation) finds one asymmetry near the resonators: the plates between path A's resonator capacitors and their switches couple about 34 fF each to the four phase lines p1, p1b, p2 and p2b, and path B's about 17 fF, against 11.5 fF of resonator capacitance. Whether that moves the packet that branch_sign reads was not simulated.
+With signoff/beltim.toml on the merged netlists (`.ci/run` of commit 6791eac, extracted), branch_signs found path A's resonator packet (int1a_own_x2) at -0.0006 against -0.003, outside the 30% it allows, while path B's was within it, and ota_offset read -2.235 mV at 3 sigma of 30 samples against 2 mV. Both rows pass on the schematics. LVS matches the pair, so the resonator's small packet comes from the extracted wiring around its single 12 fF plate, and the offset may be the 30-sample estimate's scatter (about 13% at one sigma) about the 1.84 mV that the model's match analysis gives on the same OTA. signoff/beltim.toml therefore simulates the schematics again and modulator_extracted stays pending. The branch_signs failure was later traced to the bench (branch-sign-decision-edges.md): a reference clock of the resonator test lacked a decision edge, which couples about 5 mV into path A's first state on the drawn pair. With the v tests moved after the other tests the merged pair meets the row at tt (outside CI). A reading of the merged netlist's capacitances (not a simulation) finds one asymmetry near the resonators: the plates between path A's resonator capacitors and their switches couple about 34 fF each to the four phase lines p1, p1b, p2 and p2b, and path B's about 17 fF, against 11.5 fF of resonator capacitance. Whether that moves the packet that branch_sign reads was not simulated.
+
+`signoff sim` of ota_offset with 200 samples at tt (outside CI, the merged OTA in a configuration like benches/beltim_merged.toml, and signoff/beltim.toml for the schematic) gave a standard deviation of 0.666 mV on the extracted OTA (-2.01 to +1.81 mV at 3 sigma about the mean) and 0.595 mV on the schematic (-1.81 to +1.76 mV). The two netlists have the same device sizes, so the draws differ by the devices' names alone, and the two estimates lie about 1.7 standard errors apart. Either way the OTA's 3-sigma offset sits at about 1.8 to 2.0 mV against the 2 mV row, and the 30 samples of CI decide whether a netlist meets it. Meeting the row on the drawn cell with margin needs a larger input pair or current sources, which is not done.
