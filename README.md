@@ -133,7 +133,7 @@ From `signoff run signoff/beltim.toml` in the `.ci/run` of commit 6791eac on a c
 | branch_signs, capacitors whose charge packet has the wrong sign or size | at most 0 | 1: path A's resonator packet (int1a_own_x2) reads -0.0006 against -0.003, outside the 30% allowed; path B's is within it | 0 |
 | ota_offset, 3 sigma about the mean of 30 samples | at most 2 mV | -2.235 mV on the extracted OTA | -1.602 to 1.703 mV |
 
-Both are open. The resonator capacitor of each path is a single 12 fF plate, and LVS matches the pair, so the small packet of path A comes from the extracted wiring around it, which was not traced. The 30-sample estimate of 3 sigma scatters by about 13% at one sigma, and the model's match analysis gives 1.84 mV on the same merged OTA, but the row is judged as measured. The other rows of the run:
+The branch_signs miss came from the bench. A reference clock of the resonator test lacked a decision edge, and on the drawn pair each edge of the decision lines moves path A's first state by about 5 mV. With the v tests moved after the other tests, the merged pair meets the row at tt (0 wrong branches, path A's resonator packet -0.0031) in `signoff sim` outside CI, and the schematics read as before (doc/notes/branch-sign-decision-edges.md). ota_offset stays open. 200 samples outside CI give a standard deviation of 0.666 mV on the extracted OTA and 0.595 mV on the schematic, so the OTA's 3-sigma offset sits at about 1.8 to 2.0 mV against the 2 mV row (doc/notes/merged-fingers.md). The other rows of the run:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | tt, four mismatch samples |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -182,27 +182,19 @@ The slow corner is the kit's sg13g2_stdcell_slow_1p08V_125C and the fast one sg1
 
 ### Run time
 
-One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's parameter decks and the model. In the `.ci/run` of commit 6791eac on a clean clone, on the merged extracted cells at reltol 2e-4 with the limiter, on this machine's eight cores, the eight runs went at once while the other benches of signoff/beltim.toml waited. For their first 64 to 75 minutes they also shared the cores with ten, then eight, then four study runs of mod_dc outside CI, so their wall times are longer than CI alone would give. The processor minutes are each run's own and do not depend on the load.
+One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's parameter decks and the model. mod_dc runs at reltol 2e-4 on the limited ngspice with the limiter's 0.1 mV bypass (doc/notes/mod-dc-bypass.md). In the `.ci/run` of commit 9983058 (a clean clone, CI=true, an empty HOME, nothing else running on this machine's eight cores) the eight runs on the schematics went at once beside the other benches, with these times:
 
 | run | tt | ss_hot | ss_cold | ff_cold | tt samples 1 to 4 |
 | --- | --- | --- | --- | --- | --- |
-| wall minutes | 100.7 | 96.4 | 100.2 | 104.6 | 96.4, 96.7, 96.1, 94.6 |
-| processor minutes | 72.0 | 66.7 | 71.1 | 75.9 | 73.6, 74.0, 73.9, 73.1 |
-| Newton iterations | 522,171 | 495,292 | 524,561 | 554,118 | 520,785 to 524,913 |
-| limited evaluations | 73,997 | 58,801 | 71,696 | 99,913 | 70,497 to 75,276 |
+| wall minutes | 30.1 | 28.0 | 30.3 | 33.4 | 29.7, 29.7, 28.5, 28.4 |
+| processor minutes | 24.0 | 22.6 | 24.3 | 26.5 | 25.4, 25.5, 24.9, 24.5 |
+| Newton iterations | 493,890 | 475,067 | 500,554 | 527,044 | 495,102, 496,030, 493,377, 498,196 |
+| limited evaluations | 71,896 | 47,918 | 57,790 | 99,413 | 72,514, 67,595, 67,576, 71,408 |
+| bypassed evaluations | 78.2% | 78.5% | 78.9% | 77.8% | 78.1%, 78.3%, 78.2%, 78.2% |
 
-The spec check of signoff/beltim.toml took 6839 s (114 minutes) in that run, and its processes used about 680 processor minutes up to the faults check (read every 5 s from /proc, so an estimate), of which the eight mod_dc runs took 580. The whole `.ci/run` took 7494 s (124.9 minutes) with the study runs beside it, and exited non-zero on the two failed rows; its faults check took 537 s. The CI run of commit 6dc0be4, whose signoff/beltim.toml simulates the schematics at reltol 2e-4 with the limiter and reads the power over clocks 21 to 200, passed in 5866 s (97.8 minutes); its processor minutes are not on record. The present deck reads the power over clocks 21 to 30 and runs the same transient. In its `.ci/run` (commit 4190e97, on a clean clone with nothing else running on the eight cores, schematic, one tolerance) the eight mod_dc runs went at once beside the other benches, with these times:
+The spec check of signoff/beltim.toml took 2480 s and its faults check 472 s. The whole `.ci/run` took 50.8 minutes and 301 processor minutes (the shell's user time), of which the eight mod_dc runs took 198. Without the bypass the same deck's CI run (commit 4190e97, same load) took 99.8 minutes and 676 processor minutes, with 64.8 to 72.4 processor minutes a mod_dc run. One run on the merged extracted cells at tt took 37.2 processor minutes with the bypass (`make extracted-run CORNER=tt`, with eight other runs on the cores), against 72.0 without it in the `.ci/run` of commit 6791eac.
 
-| run | tt | ss_hot | ss_cold | ff_cold | tt samples 1 to 4 |
-| --- | --- | --- | --- | --- | --- |
-| wall minutes | 76.5 | 73.1 | 78.6 | 80.9 | 75.2, 74.3, 72.5, 74.2 |
-| processor minutes | 68.0 | 64.8 | 69.9 | 72.4 | 69.6, 69.0, 67.8, 69.5 |
-| Newton iterations | 499,010 | 477,836 | 504,245 | 532,463 | 495,589, 495,555, 492,790, 497,403 |
-| limited evaluations | 70,148 | 48,004 | 58,181 | 101,185 | 70,106, 67,847, 66,271, 72,278 |
-
-pytest passed 307 cases, and signoff/ota.toml, signoff/int1_pair.toml and signoff/beltim.toml ended SIGNOFF PASS, the spec check of signoff/beltim.toml after 5398 s. The whole `.ci/run` took 99.8 minutes and 676 processor minutes (the shell's user time), of which the eight mod_dc runs took 551.
-
-The plan's budget is 20 processor minutes for one run on the merged cells alone on a core, at most 240 processor minutes for the whole `.ci/run` (goal 160) so that two cores finish it within 120 minutes, and at most 90 minutes on eight cores. None of the three is met, and mod_dc_run_time stays on the pending list. The deck in two tolerances (reltol 1e-3 with chgtol 1e-13 after clock 30, `--loose`) took 25.7 to 28.1 processor minutes a run on the schematics with sixteen to twenty processes on the eight cores, about 40% of the Newton iterations of one tolerance, but it lost its time step at ff_cold and drove the states at ss_cold to 0.86 V, so it is not used (doc/notes/mod-dc-two-tolerances.md). Settings loosened over the whole run read the supply power 0.4 to 2.9% high (doc/notes/mod-dc-solver-options.md).
+The plan's budget is 20 processor minutes for one run on the merged cells alone on a core, at most 240 processor minutes for the whole `.ci/run` (goal 160) so that two cores finish it within 120 minutes, and at most 90 minutes on eight cores. The last is met. The first two are not, and mod_dc_run_time stays on the pending list. The deck in two tolerances (reltol 1e-3 with chgtol 1e-13 after clock 30, `--loose`) took about 40% of the Newton iterations of one tolerance, but it lost its time step at ff_cold and drove the states at ss_cold to 0.86 V, so it is not used (doc/notes/mod-dc-two-tolerances.md). Settings loosened over the whole run read the supply power 0.4 to 2.9% high (doc/notes/mod-dc-solver-options.md).
 
 ## Running it
 
@@ -232,4 +224,4 @@ The project needs ngspice 45 with the kit's OSDI models, KLayout with the kit's 
 
 ## Status
 
-Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn first-stage OTA and first-stage pair with their configurations of kind analog, the behavioural model with every effect of the specification, its tone analysis, the k study and its command bench, the sinc3 decimator with its bench, reset test and flow, and four planted faults (cross_dac_crossed and int2_cross_x1_size in circuits, ota_quad_drain in the layout, decim_pairs_swapped in the logic). mod_dc runs on the project's Newton limiter for OSDI devices. The modulator's benches simulate the schematics, because on the merged extractions two of the project's own rows failed (modulator_extracted). Not built yet: the layout of ota2, the clock generator's repair of its overshoot, the comparator's repair of its memory, the model's flicker noise and its path mismatch from the extracted pair, and the datasheet's summary sections (design review, Z3 to Z8). The datasheet is doc/datasheet.md. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
+Built: every analog block as transistors, the whole modulator, the benches for every transistor row, the drawn first-stage OTA and first-stage pair with their configurations of kind analog, the behavioural model with every effect of the specification, its tone analysis, the k study and its command bench, the sinc3 decimator with its bench, reset test and flow, and four planted faults (cross_dac_crossed and int2_cross_x1_size in circuits, ota_quad_drain in the layout, decim_pairs_swapped in the logic). mod_dc runs on the project's Newton limiter for OSDI devices, with its device bypass. The modulator's benches simulate the schematics, because on the merged extractions two of the project's own rows failed (modulator_extracted). Not built yet: the layout of ota2, the clock generator's repair of its overshoot, the comparator's repair of its memory, the model's flicker noise and its path mismatch from the extracted pair, and the datasheet's summary sections (design review, Z3 to Z8). The datasheet is doc/datasheet.md. `signoff/pending` lists each of these and every row that is not met, with its reason. The design review of the plan and the cases that cover it are in `doc/design_review.rst`, and design failures met on the way are in `doc/notes/`.
