@@ -294,7 +294,11 @@ with it in signoff/beltim.toml.
        and within 0.07 ns but at tt, where the settling differs by 0.60 ns.
        In the same run branch_signs and ota_offset failed on the merged
        cells, so signoff/beltim.toml simulates the schematics again and
-       modulator_extracted is pending.
+       modulator_extracted is pending. The branch_signs miss was the
+       bench's (doc/notes/branch-sign-decision-edges.md), and the merged
+       pair meets the row at tt since the bench's repair, outside CI.
+       ota_offset has no margin on the extracted OTA (200 samples, sigma
+       0.666 mV, doc/notes/merged-fingers.md).
    * - Z3
      - high
      - The clock generator's gap delays and late copies swing from -3.41 V
