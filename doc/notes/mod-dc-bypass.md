@@ -1,6 +1,6 @@
 # Device bypass in the Newton limiter
 
-Device evaluation is about 75% of a mod_dc run (a `perf` profile of the first 3.05 us at tt with the limiter: PSP's eval and the maths library it calls, against 7% in the matrix factor and solve). Counting in the limiter how far each device's voltages had moved since its previous evaluation, on the first 2.55 us at tt, showed that 32% of the evaluations saw no change above 1 nV, 54% none above 1 uV and 78% none above 0.1 mV: between the clock edges most of the 581 devices sit still.
+Device evaluation is about 75% of a mod_dc run (a `perf` profile of the first 3.05 us at tt with the limiter: PSP's eval and the maths library it calls; ngspice counted 86% of the time in its load phase and 9% in the matrix factor and solve). Counting in the limiter how far each device's voltages had moved since its previous evaluation, on the first 2.55 us at tt, showed that 32% of the evaluations saw no change above 1 nV, 54% none above 1 uV and 78% none above 0.1 mV: between the clock edges most of the 581 devices sit still.
 
 The limiter therefore skips the evaluation of a device whose node voltages all lie within the bypass (`NEWTON_BYPASS_VOLTS`, `mod_dc --bypass`) of the voltages of its last evaluation, as SPICE's own models do. The stored currents, charges and derivatives stand, and the load is made to linearize around the voltages they were computed at, in the same way as after a limited evaluation. The error of that linearization is second order in the distance, about (0.1 mV / n Vt)^2 / 2 = 4e-6 of a weak-inversion transistor's current at a 0.1 mV bypass. A device is always evaluated at its first transient iterate, at an iterate the limiter holds, and in every operating point.
 
