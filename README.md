@@ -192,7 +192,7 @@ One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's
 | limited evaluations | 71,896 | 47,918 | 57,790 | 99,413 | 72,514, 67,595, 67,576, 71,408 |
 | bypassed evaluations | 78.2% | 78.5% | 78.9% | 77.8% | 78.1%, 78.3%, 78.2%, 78.2% |
 
-The spec check of signoff/beltim.toml took 2480 s and its faults check 472 s. The whole `.ci/run` took 50.8 minutes and 301 processor minutes (the shell's user time), of which the eight mod_dc runs took 198. The `.ci/run` of commit af30673, with branch_sign's longer run and otherwise the same benches, took 68.5 minutes and 408 processor minutes in the same set-up. Its mod_dc runs made exactly the same Newton iterations and figures but took 32.2 to 36.1 processor minutes (38.8 wall minutes at tt), and every other bench took 20 to 25% longer too, so the machine ran slower than in the earlier run and the processor minutes of a run move with it by about 40%. Without the bypass the same deck's CI run (commit 4190e97, same load) took 99.8 minutes and 676 processor minutes, with 64.8 to 72.4 processor minutes a mod_dc run. One run on the merged extracted cells at tt took 37.2 processor minutes with the bypass (`make extracted-run CORNER=tt`, with eight other runs on the cores), against 72.0 without it in the `.ci/run` of commit 6791eac.
+The spec check of signoff/beltim.toml took 2480 s and its faults check 472 s. The whole `.ci/run` took 50.8 minutes and 301 processor minutes (the shell's user time), of which the eight mod_dc runs took 198. The `.ci/run` of commit af30673, with branch_sign's longer run and otherwise the same benches, took 68.5 minutes and 408 processor minutes in the same set-up. Its mod_dc runs made exactly the same Newton iterations and figures but took 32.2 to 36.1 processor minutes (38.8 wall minutes at tt), and the spec checks of signoff/ota.toml and signoff/int1_pair.toml took 21 and 23% longer too, so the machine ran slower than in the earlier run and the processor minutes of a run move with it by about 40%. Without the bypass the same deck's CI run (commit 4190e97, same load) took 99.8 minutes and 676 processor minutes, with 64.8 to 72.4 processor minutes a mod_dc run. One run on the merged extracted cells at tt took 37.2 processor minutes with the bypass (`make extracted-run CORNER=tt`, with eight other runs on the cores), against 72.0 without it in the `.ci/run` of commit 6791eac.
 
 The plan's budget is 20 processor minutes for one run on the merged cells alone on a core, at most 240 processor minutes for the whole `.ci/run` (goal 160) so that two cores finish it within 120 minutes, and at most 90 minutes on eight cores. The last is met. The first two are not, and mod_dc_run_time stays on the pending list. The deck in two tolerances (reltol 1e-3 with chgtol 1e-13 after clock 30, `--loose`) took about 40% of the Newton iterations of one tolerance, but it lost its time step at ff_cold and drove the states at ss_cold to 0.86 V, so it is not used (doc/notes/mod-dc-two-tolerances.md). Settings loosened over the whole run read the supply power 0.4 to 2.9% high (doc/notes/mod-dc-solver-options.md).
 
