@@ -66,7 +66,7 @@ The pictures are made by `make plots` (layout/render.py). The drawn cells are co
 
 The configurations of the drawn cells (signoff/ota.toml, signoff/int1_pair.toml) simulate Magic's extracted netlists. make also writes the same extractions with the parallel fingers of each transistor merged into one device to `build/merged/` after `signoff extract` (tools/merge_fingers.py, doc/notes/merged-fingers.md). Magic lists every finger as a transistor of its own (180 in the OTA and 520 in the pair, against 29 and 218 merged), and each PSP instance costs its evaluation and about seven inner nodes, while every capacitance of the extraction is kept. signoff/beltim.toml still simulates the schematics with estimated wire loads. In the `.ci/run` of commit 6791eac it simulated the OTA and int1_pair as their merged extractions, and every locked row held, but two of the project's own rows that the schematics meet failed there, so the modulator on the extracted cells stays on the pending list (modulator_extracted, results below).
 
-mod_dc runs ngspice with the project's Newton limiter for OSDI devices, `build/tools/newton_limit.so` from tools/newton_limit.c, loaded ahead of ngspice (LD_PRELOAD). In the transient it holds every node voltage of a device within 1 V of the voltage that the device saw at its previous Newton iterate, evaluates it there, and returns OSDI's limited flag, which ngspice counts as not converged, so a converged time point still solves the kit's unchanged equations. The kit's PSP models have no limiting between iterates, and ngspice 45 starts the retry of a rejected step of an OSDI device from the failed iterate, so a transistor that turns on into a node held only by its capacitance can throw it tens of volts in one iterate and stop the run with a NaN (doc/notes/mod-dc-timestep-nan.md). With the limiter, mod_dc runs at reltol 2e-4 instead of 1e-4, which takes 77% of the Newton iterations and which stopped stock ngspice in the supply ramp of a mismatch sample (doc/notes/mod-dc-run-time.md). The limiter also bypasses a device whose node voltages all lie within 0.1 mV of those of its last evaluation (`--bypass 1e-4`): its stored evaluation stands, its load linearizes around the voltages it was made at, and the charge that ngspice stores is carried to the present iterate along the device's own capacitances, so that no charge is lost from a floating node. About 78% of the evaluations are skipped, and a run takes 40% of the processor time. In whole runs at every corner and sample every decision was the same as without the bypass, with the states within 0.34 mV and the power within 0.003% (doc/notes/mod-dc-bypass.md). power_mw is the mean VDDA power over clocks 21 to 30, and the DC error, the paths' means, the peak states and the output delays are read over clocks 21 to 200. The deck can also loosen the run to reltol 1e-3 with chgtol 1e-13 at 7.05 us, after the power window, which took about 40% of the iterations, but in whole runs that part stopped with a lost time step at ff_cold and drove the states at ss_cold to 0.86 V, so signoff/beltim.toml keeps one tolerance (`--loose none`, doc/notes/mod-dc-two-tolerances.md). The limiter was validated against stock ngspice and the options against the earlier ones at every corner and mismatch sample (doc/notes/mod-dc-newton-limiter.md, doc/notes/mod-dc-solver-options.md). The plain-deck benches that signoff runs itself use stock ngspice. signoff/pending lists the limiter as the `tool:` row mod_dc_newton_limiter, so that every CI run prints it.
+mod_dc runs ngspice with the project's Newton limiter for OSDI devices, `build/tools/newton_limit.so` from tools/newton_limit.c, loaded ahead of ngspice (LD_PRELOAD). In the transient it holds every node voltage of a device within 1 V of the voltage that the device saw at its previous Newton iterate, evaluates it there, and returns OSDI's limited flag, which ngspice counts as not converged, so a converged time point still solves the kit's unchanged equations. The kit's PSP models have no limiting between iterates, and ngspice 45 starts the retry of a rejected step of an OSDI device from the failed iterate, so a transistor that turns on into a node held only by its capacitance can throw it tens of volts in one iterate and stop the run with a NaN (doc/notes/mod-dc-timestep-nan.md). With the limiter, mod_dc runs at reltol 2e-4 instead of 1e-4, which takes 77% of the Newton iterations and which stopped stock ngspice in the supply ramp of a mismatch sample (doc/notes/mod-dc-run-time.md). The limiter also bypasses a device whose node voltages all lie within 0.1 mV of those of its last evaluation (`--bypass 1e-4`): its stored evaluation stands, its load linearizes around the voltages it was made at, and the charge that ngspice stores is carried to the present iterate along the device's own capacitances, so that no charge is lost from a floating node. About 78% of the evaluations are skipped, and a run takes 40% of the processor time. In whole runs on the schematics at every corner and sample (`make study NAME=bypass STUDY_BENCH=whole`, against the `.ci/run` of commit 4190e97) every decision was the same as without the bypass, with the states within 0.34 mV and the power within 0.003% (doc/notes/mod-dc-bypass.md). power_mw is the mean VDDA power over clocks 21 to 30, and the DC error, the paths' means, the peak states and the output delays are read over clocks 21 to 200. The deck can also loosen the run to reltol 1e-3 with chgtol 1e-13 at 7.05 us, after the power window, which took about 40% of the iterations, but in whole runs that part stopped with a lost time step at ff_cold and drove the states at ss_cold to 0.86 V, so signoff/beltim.toml keeps one tolerance (`--loose none`, doc/notes/mod-dc-two-tolerances.md). The limiter was validated against stock ngspice and the options against the earlier ones at every corner and mismatch sample (doc/notes/mod-dc-newton-limiter.md, doc/notes/mod-dc-solver-options.md). The plain-deck benches that signoff runs itself use stock ngspice. signoff/pending lists the limiter as the `tool:` row mod_dc_newton_limiter, so that every CI run prints it.
 
 ## Decimator
 
