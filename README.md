@@ -182,17 +182,17 @@ The slow corner is the kit's sg13g2_stdcell_slow_1p08V_125C and the fast one sg1
 
 ### Run time
 
-One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's parameter decks and the model. mod_dc runs at reltol 2e-4 on the limited ngspice with the limiter's 0.1 mV bypass (doc/notes/mod-dc-bypass.md). In the `.ci/run` of commit 9983058 (a clean clone, CI=true, an empty HOME, nothing else running on this machine's eight cores) the eight runs on the schematics went at once beside the other benches, with these times:
+One mod_dc run covers 200 path clocks after a 1 us supply ramp, then the model's parameter decks and the model. mod_dc runs at reltol 2e-4 on the limited ngspice with the limiter's 0.1 mV bypass (doc/notes/mod-dc-bypass.md). In the last `.ci/run` (commit d4a4f1a, a clean clone with a copy of the shared folder beside it, CI=true, an empty HOME, nothing else running on this machine's eight cores) the eight runs on the schematics went beside the other benches, with these times:
 
 | run | tt | ss_hot | ss_cold | ff_cold | tt samples 1 to 4 |
 | --- | --- | --- | --- | --- | --- |
-| wall minutes | 30.1 | 28.0 | 30.3 | 33.4 | 29.7, 29.7, 28.5, 28.4 |
-| processor minutes | 24.0 | 22.6 | 24.3 | 26.5 | 25.4, 25.5, 24.9, 24.5 |
+| wall minutes | 41.4 | 39.5 | 41.2 | 43.2 | 39.4, 38.3, 36.7, 37.8 |
+| processor minutes | 35.6 | 33.6 | 35.4 | 37.6 | 37.0, 36.4, 35.1, 35.9 |
 | Newton iterations | 493,890 | 475,067 | 500,554 | 527,044 | 495,102, 496,030, 493,377, 498,196 |
 | limited evaluations | 71,896 | 47,918 | 57,790 | 99,413 | 72,514, 67,595, 67,576, 71,408 |
 | bypassed evaluations | 78.2% | 78.5% | 78.9% | 77.8% | 78.1%, 78.3%, 78.2%, 78.2% |
 
-The spec check of signoff/beltim.toml took 2480 s and its faults check 472 s. The whole `.ci/run` took 50.8 minutes and 301 processor minutes (the shell's user time), of which the eight mod_dc runs took 198. The `.ci/run` of commit af30673, with branch_sign's longer run and otherwise the same benches, took 68.5 minutes and 408 processor minutes in the same set-up. Its mod_dc runs made exactly the same Newton iterations and figures but took 32.2 to 36.1 processor minutes (38.8 wall minutes at tt), and the spec checks of signoff/ota.toml and signoff/int1_pair.toml took 21 and 23% longer too, so the machine ran slower than in the earlier run and the processor minutes of a run move with it by about 40%. Without the bypass the same deck's CI run (commit 4190e97, same load) took 99.8 minutes and 676 processor minutes, with 64.8 to 72.4 processor minutes a mod_dc run. One run on the merged extracted cells at tt took 37.2 processor minutes with the bypass (`make extracted-run CORNER=tt`, with eight other runs on the cores), against 72.0 without it in the `.ci/run` of commit 6791eac.
+The spec check of signoff/beltim.toml took 3296 s and its faults check 836 s. The whole `.ci/run` took 71.2 minutes and 424 processor minutes (the shell's user time), of which the eight mod_dc runs took 287. The `.ci/run` of commit 9983058, with the same mod_dc runs and a shorter branch_sign, took 50.8 minutes and 301 processor minutes, its mod_dc runs 22.6 to 26.5 processor minutes each with exactly the same Newton iterations and figures, and the spec checks of signoff/ota.toml and signoff/int1_pair.toml took 308 and 660 s there against 372 and 850 s in the last run. The machine ran slower in the later runs, and the processor minutes of a run moved with it by about 40%. Without the bypass the CI run of commit 4190e97 took 99.8 minutes and 676 processor minutes, with 64.8 to 72.4 processor minutes a mod_dc run. One run on the merged extracted cells at tt took 37.2 processor minutes with the bypass (`make extracted-run CORNER=tt`, with eight other runs on the cores), against 72.0 without it in the `.ci/run` of commit 6791eac.
 
 The plan's budget is 20 processor minutes for one run on the merged cells alone on a core, at most 240 processor minutes for the whole `.ci/run` (goal 160) so that two cores finish it within 120 minutes, and at most 90 minutes on eight cores. The last is met. The first two are not, and mod_dc_run_time stays on the pending list. The deck in two tolerances (reltol 1e-3 with chgtol 1e-13 after clock 30, `--loose`) took about 40% of the Newton iterations of one tolerance, but it lost its time step at ff_cold and drove the states at ss_cold to 0.86 V, so it is not used (doc/notes/mod-dc-two-tolerances.md). Settings loosened over the whole run read the supply power 0.4 to 2.9% high (doc/notes/mod-dc-solver-options.md).
 
